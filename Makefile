@@ -1,0 +1,48 @@
+# tinyreadpath build and tests
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES   := bitcell rowload precharge write_driver colmux dummy_pair cdu trim_dac sa_latch
+NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES  := benches/access.sp benches/checkerboard.sp benches/current.sp
+
+.PHONY: all netlists generated test test-tcl signoff read clean
+all: netlists logic generated
+
+include mk/logic.mk
+
+netlists: $(NETLISTS)
+
+# xschem needs its user folder, and a memory undo buffer when several start at once
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# generated sources are committed; these rules keep them in step with their generators
+generated: spice/array.spice $(BENCHES)
+
+spice/array.spice: scripts/gen_array.tcl
+	tclsh $<
+
+$(BENCHES) &: scripts/gen_benches.tcl
+	tclsh $<
+
+test: all test-tcl signoff
+
+test-tcl: test-logic
+	tclsh tests/measure.test
+	tclsh tests/trim.test
+
+signoff: all
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+# a read at the typical corner
+read: all
+	signoff sim signoff/tinyreadpath.toml access --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,157 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by working concrete cases
+through it. The table keeps each fault that held, what was changed, and the
+bench or run that now covers it. Severity is "blocks" where the case breaks a
+row of the specification and "margin" where it only costs margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A write of 0 at sf_hot with the mux input on: the CDU shunt pours
+       140 to 230 uA into the grounded bitline and Z moves as in a read, so
+       the strobe latches false data. An open mux during precharge pours the
+       bitline recharge into Z.
+     - blocks
+     - colctl keeps every mux input off during precharge and writes, holds
+       ZRST in writes and passes SAE in reads only, break before make on
+       both clock edges.
+     - checkerboard; access
+   * - R2
+     - Solid data at ss_cold: Z runs to a rail every cycle and each reset
+       sinks VZREF by 0.13 V, so the latch loses overdrive and the access
+       time passes 2.5 ns.
+     - blocks
+     - Z and ZB carry opposite currents, VZREF is buffered, the Z swing is
+       limited.
+     - access (four reads of the other value before each edge); 100
+       identical reads at ss_cold and ff_hot is a recorded target, not run yet
+   * - R3
+     - Clamp mismatch times the bitline capacitance puts 1 to 1.7 uA of
+       offset per sigma on Z at each read start, and a dummy pair without a
+       bitline load never sees it.
+     - blocks
+     - Replica bitlines on the dummy pair, booster pairs and dummy stacks
+       sized for matching, residual measured in read mode on column 0.
+     - trim
+   * - R4
+     - A single-transistor booster has no headroom at fs_cold (follower gate
+       near 0.23 V), so the RGC gain falls to about 1.
+     - blocks
+     - Folded NMOS-pair booster referred to a VCL reference, output down to
+       0.2 V.
+     - stability (sat_margin_mv, pm_rgc); rin
+   * - R5
+     - A 2 kohm mux lets the bitline sag 72 mV at fs_cold and delays the
+       current.
+     - margin
+     - Mux at most 1 kohm at fs_cold, compensation inside the CDU.
+     - access (bl_swing_mv); stability
+   * - R6
+     - Stability shown only with the bitline attached; with the mux off the
+       input node is seven times lighter and the margin falls to 13 degrees.
+     - blocks
+     - Stability and Rin in the read, test-mode and mux-off states, worst
+       reported; mux off during precharge.
+     - stability; rin
+   * - R7
+     - A drawn block judged by kind models alone has no DRC, LVS or
+       extraction.
+     - blocks
+     - The drawn sense core gets its layout key and a configuration of kind
+       analog.
+     - sense core layout, not drawn yet (listed in signoff/pending)
+   * - R8
+     - Start-up timed from t = 0 cannot settle before the 1 us ramp ends; a
+       large VZREF capacitor settles after 1.37 us.
+     - margin
+     - settle_ns counts from the ramp's end, VZREF is buffered, the
+       equaliser holds BL - BLB within 2 mV.
+     - startup; checkerboard
+   * - R9
+     - The planned run counts reach 128 to 160 CPU-minutes, and a fault
+       aimed at the checkerboard reaches the CI limit.
+     - blocks
+     - Held cells preset by .ic, one ngspice session per trim sample,
+       faults aimed at short benches, a CPU table from the first full run.
+     - CPU table in README.md
+   * - R10
+     - Mirror drain-voltage differences give 0.3 to 9 uA of systematic offset
+       over the corners, beyond the DAC range.
+     - blocks
+     - Cascoded mirrors with long devices.
+     - trim (residual at the supply and temperature extremes, see C3)
+   * - R11
+     - A 4-step search on (code - 7.5) x ILSB ends on one side of the flip
+       point, leaving up to one LSB.
+     - margin
+     - A half-LSB branch (HALF) during the search only, see C2 for its sign.
+     - trim
+   * - R12
+     - With a 160 fF input node and IB = 10 uA, 50 degrees of margin caps
+       the crossover near 170 MHz and Rin at 100 MHz is about 2.5 kohm.
+     - blocks
+     - IB about 20 uA per input, supply budget redone.
+     - rin; stability; current
+   * - R13
+     - Changing TRIM on the rising edge while Z integrates puts 3 fC on Z,
+       and a wrong MSB decision is never undone.
+     - blocks
+     - TRIM changes while ZRST holds Z, DAC branches always flow and are
+       steered.
+     - trim (codes changed in the precharge phase of one transient)
+
+Second review
+-------------
+
+A second reading of the plan found four more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - COL, WE and DIN were not held during an access. A user driving them
+       from flops on rising CLK keeps the old write for about 0.3 ns after
+       the edge, so WSEL pulses on a half-selected column while its word
+       line rises and the cell can flip.
+     - blocks
+     - colctl latches COL, WE, TM and DIN while CLK is high (transparent
+       while it is low), and the write drivers take the latched DIN.
+     - checkerboard and access change every input 0.3 ns after the rising
+       edge
+   * - C2
+     - HALF adding half an LSB makes a search that keeps a bit below the
+       flip point end 0.5 to 1.5 LSB low, always on one side.
+     - blocks
+     - HALF subtracts half an LSB, so the search ends at the rounded flip
+       point.
+     - trim; the trim_ctrl bench will sweep the flip point once it exists
+   * - C3
+     - The residual was gated at 1.2 V and 27 C only, while the code must
+       hold over 1.08 to 1.32 V and 0 to 100 C.
+     - blocks
+     - The trim session keeps the code found at 1.2 V and 27 C and measures
+       the flip point again at the four supply and temperature extremes;
+       offset_residual_ua is the largest magnitude.
+     - trim
+   * - C4
+     - Phase margin checked with the word line low only, while a read adds
+       the cell current to one shunt device and lowers the margin.
+     - blocks
+     - The stability bench runs the read and test-mode states with the word
+       line low and high.
+     - stability

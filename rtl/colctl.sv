@@ -1,0 +1,95 @@
+// Column control for the tinyreadpath column group. COL, WE, TM and DIN are
+// caught in latches that are open while CLK is low, so the pins may change
+// right after the rising edge. While CLK is high the addressed mux input
+// (read), the dummy pair (test) or the write select (write) is on, and while
+// CLK is low the bitlines precharge and Z is reset. A delayed copy of CLK
+// make every access input turn on after precharge is off and turn off before
+// precharge is on again.
+module colctl (
+    input  logic       CLK,
+    input  logic [1:0] COL,
+    input  logic       WE,
+    input  logic       TM,
+    input  logic       DIN,
+    input  logic       SAE,
+    output logic       PRE_N,
+    output logic [3:0] SEL_N,
+    output logic       TSEL_N,
+    output logic       DWL,
+    output logic [3:0] WSEL,
+    output logic       ZRST,
+    output logic       SAEI,
+    output logic       DINQ
+);
+
+    // input latches, open during precharge
+    logic [1:0] column;
+    logic       write, test, data;
+
+    always_latch begin
+        if (!CLK) begin
+            column <= COL;
+            write  <= WE;
+            test   <= TM;
+            data   <= DIN;
+        end
+    end
+
+    // access decode, settled before CLK rises
+    logic       sense, test_read;
+    logic [3:0] read_enable, write_enable;
+
+    assign sense     = ~write;
+    assign test_read = ~write & test;
+
+    always_comb begin
+        for (int i = 0; i < 4; i++) begin
+            read_enable[i]  = ~write & ~test & (column == i);
+            write_enable[i] = write & (column == i);
+        end
+    end
+
+    // The delayed clock keeps every access input off until PRE_N has crossed
+    // 90 % on its 60 fF, and keeps precharge off until the access inputs have
+    // turned off. One delay cell is enough for both at every corner, and a
+    // longer chain would cut into the precharge time at ss_cold.
+    logic clock_delayed;
+    (* keep *) sg13g2_dlygate4sd1_1 u_delay (.A(CLK), .X(clock_delayed));
+
+    // Output gates and drivers are placed by hand because abc folds the
+    // decode into slow OR4 gates on the clock path.
+    logic precharge;
+    (* keep *) sg13g2_nor2_1 u_pre_gate (.A(CLK), .B(clock_delayed), .Y(precharge));
+    (* keep *) sg13g2_inv_4  u_pre_drv  (.A(precharge), .Y(PRE_N));
+
+    logic [3:0] select_n, write_n;
+    for (genvar i = 0; i < 4; i++) begin : g_column
+        (* keep *) sg13g2_nand3_1 u_sel_gate  (.A(CLK), .B(clock_delayed), .C(read_enable[i]), .Y(select_n[i]));
+        (* keep *) sg13g2_buf_2   u_sel_drv   (.A(select_n[i]), .X(SEL_N[i]));
+        (* keep *) sg13g2_nand3_1 u_wsel_gate (.A(CLK), .B(clock_delayed), .C(write_enable[i]), .Y(write_n[i]));
+        (* keep *) sg13g2_inv_2   u_wsel_drv  (.A(write_n[i]), .Y(WSEL[i]));
+    end
+
+    logic test_select_n;
+    (* keep *) sg13g2_nand3_1 u_tsel_gate (.A(CLK), .B(clock_delayed), .C(test_read), .Y(test_select_n));
+    (* keep *) sg13g2_buf_2   u_tsel_drv  (.A(test_select_n), .X(TSEL_N));
+
+    // The dummy word line follows CLK like a row word line.
+    logic dummy_n;
+    (* keep *) sg13g2_nand2_1 u_dwl_gate (.A(CLK), .B(test_read), .Y(dummy_n));
+    (* keep *) sg13g2_inv_2   u_dwl_drv  (.A(dummy_n), .Y(DWL));
+
+    // Z reset is set together with the mux turning off. Gating it with the
+    // late tap instead would glitch, because the write latch opens before
+    // clock_delayed falls.
+    logic reset_z;
+    (* keep *) sg13g2_nand2_1 u_zrst_gate (.A(CLK), .B(sense), .Y(reset_z));
+    (* keep *) sg13g2_buf_2   u_zrst_drv  (.A(reset_z), .X(ZRST));
+
+    logic strobe_n;
+    (* keep *) sg13g2_nand3_1 u_saei_gate (.A(SAE), .B(CLK), .C(sense), .Y(strobe_n));
+    (* keep *) sg13g2_inv_2   u_saei_drv  (.A(strobe_n), .Y(SAEI));
+
+    (* keep *) sg13g2_buf_2 u_din_drv (.A(data), .X(DINQ));
+
+endmodule

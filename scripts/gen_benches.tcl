@@ -1,0 +1,277 @@
+# Types out the whole-circuit benches: benches/access.sp, checkerboard.sp, current.sp
+# Usage: tclsh scripts/gen_benches.tcl
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+
+set period 4e-9
+set start 4e-9
+set edge 50e-12
+set sae_delay 1.05e-9
+set input_lag 0.3e-9
+
+proc ns {seconds} {
+    return [format %.4gn [expr {$seconds * 1e9}]]
+}
+
+# Piecewise-linear level list: changes is a list of {time level}, level 0/1/expr
+proc pwl {changes} {
+    global edge
+    set points [list 0 [level [lindex $changes 0 1]]]
+    set previous [lindex $changes 0 1]
+    foreach change [lrange $changes 1 end] {
+        lassign $change time value
+        if {$value eq $previous} {
+            continue
+        }
+        lappend points [ns $time] [level $previous] [ns [expr {$time + $edge}]] [level $value]
+        set previous $value
+    }
+    if {[llength $points] == 2} {
+        return "dc [lindex $points 1]"
+    }
+    return "pwl([join $points { }])"
+}
+
+proc level {value} {
+    switch -- $value {
+        0 {return 0}
+        1 {return {{vdd}}}
+        default {return "{vdd*($value)}"}
+    }
+}
+
+# Cycles are dicts: op (read, write, idle), row, col, din, expect
+proc stimulus {cycles} {
+    global period start input_lag sae_delay
+    set clk {{0 0}}
+    set sae {{0 0}}
+    set wordlines [dict create]
+    for {set row 0} {$row < 16} {incr row} {
+        dict set wordlines $row {{0 0}}
+    }
+    set inputs [dict create col0 {} col1 {} we {} din {} tm {} exp {} rd {} sl {} slb {}]
+
+    set index 0
+    foreach cycle $cycles {
+        set rise [expr {$start + $index * $period}]
+        set fall [expr {$rise + $period / 2}]
+        # inputs of this cycle settle during the previous access phase
+        set change [expr {$index == 0 ? 0 : $rise - $period + $input_lag}]
+        set op [dict get $cycle op]
+        set col [dict get $cycle col]
+        set expect [expr {[dict exists $cycle expect] ? [dict get $cycle expect] : 0}]
+        set din [expr {[dict exists $cycle din] ? [dict get $cycle din] : 0}]
+        set read [expr {$op eq "read" ? 1 : 0}]
+        dict lappend inputs col0 [list $change [expr {$col & 1}]]
+        dict lappend inputs col1 [list $change [expr {($col >> 1) & 1}]]
+        dict lappend inputs we [list $change [expr {$op eq "write" ? 1 : 0}]]
+        dict lappend inputs din [list $change $din]
+        dict lappend inputs tm [list $change 0]
+        dict lappend inputs exp [list $change $expect]
+        dict lappend inputs rd [list $change $read]
+        # rest-of-array storage nodes leak onto the bitline a read leaves quiet
+        if {[string is integer $expect]} {
+            dict lappend inputs sl [list $change [expr {$expect ? 0 : 1}]]
+            dict lappend inputs slb [list $change [expr {$expect ? 1 : 0}]]
+        } else {
+            dict lappend inputs sl [list $change "1-($expect)"]
+            dict lappend inputs slb [list $change $expect]
+        }
+
+        lappend clk [list $rise 1] [list $fall 0]
+        if {$op ne "idle"} {
+            set row [dict get $cycle row]
+            dict lappend wordlines $row [list $rise 1] [list $fall 0]
+        }
+        if {$read} {
+            lappend sae [list [expr {$rise + $sae_delay}] 1] [list $fall 0]
+        }
+        incr index
+    }
+
+    set lines {}
+    lappend lines "* stimulus: ideal edges into the bench's own standard-cell drivers"
+    lappend lines "vclk_s clk_s 0 [pwl $clk]"
+    lappend lines "vsae_s sae_s 0 [pwl $sae]"
+    foreach name {col0 col1 we din tm sl slb} {
+        lappend lines "v${name}_s ${name}_s 0 [pwl [dict get $inputs $name]]"
+    }
+    for {set row 0} {$row < 16} {incr row} {
+        lappend lines "vwl${row}_s wl${row}_s 0 [pwl [dict get $wordlines $row]]"
+    }
+    lappend lines "* expected DOUT and read flag, for the measurement only"
+    lappend lines "vexpected expected 0 [pwl [dict get $inputs exp]]"
+    lappend lines "vreading reading 0 [pwl [dict get $inputs rd]]"
+    return [join $lines "\n"]
+}
+
+proc fixture {} {
+    set wordline_ports [join [lmap row {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {set _ wl$row}] " "]
+    return [string map [list @WL@ $wordline_ports] {
+* supplies: the IP alone on vdd, drivers and bias on the bench supply
+vdd vdd 0 {vdd}
+vbench vddb 0 {vdd}
+iibias vddb ibias {ibias}
+
+* column group under test
+xtop vdd 0 ibias clk @WL@ col0 col1 we din sae tm
++ trim0 trim1 trim2 trim3 half sl slb dout tinyreadpath
+
+* input drivers
+xdclk clk_s clk vddb 0 tb_driver
+xdsae sae_s sae vddb 0 tb_driver
+xdcol0 col0_s col0 vddb 0 tb_driver
+xdcol1 col1_s col1 vddb 0 tb_driver
+xdwe we_s we vddb 0 tb_driver
+xddin din_s din vddb 0 tb_driver
+xdtm tm_s tm vddb 0 tb_driver
+xdsl sl_s sl vddb 0 tb_driver
+xdslb slb_s slb vddb 0 tb_driver
+xdhalf 0 half vddb 0 tb_driver
+* mid-scale trim code 8 until the trim controller drives it
+xdtrim0 0 trim0 vddb 0 tb_driver
+xdtrim1 0 trim1 vddb 0 tb_driver
+xdtrim2 0 trim2 vddb 0 tb_driver
+xdtrim3 vddb trim3 vddb 0 tb_driver
+xload dout vddb 0 tb_load
+}]
+}
+
+proc wordline_drivers {} {
+    set lines {}
+    for {set row 0} {$row < 16} {incr row} {
+        lappend lines "xdwl$row wl${row}_s wl$row vddb 0 tb_wordline"
+    }
+    return [join $lines "\n"]
+}
+
+# .ic of every cell: rows is a dict row -> list of four levels (0, 1 or expr)
+proc presets {levels} {
+    set lines {}
+    dict for {row values} $levels {
+        set col 0
+        foreach value $values {
+            set cell "xtop.xcg.xcols.xarray.xcell_${row}_$col"
+            switch -- $value {
+                0 {set q 0; set qb {{vdd}}}
+                1 {set q {{vdd}}; set qb 0}
+                default {set q "{vdd*($value)}"; set qb "{vdd*(1-($value))}"}
+            }
+            lappend lines ".ic v($cell.q)=$q v($cell.qb)=$qb"
+            incr col
+        }
+    }
+    return [join $lines "\n"]
+}
+
+proc header {title} {
+    set lines [list "* tinyreadpath $title bench" "* Generated by scripts/gen_benches.tcl; edit the generator, not this file."]
+    foreach file {spice/array.spice spice/columns.spice spice/sense_core.spice spice/colgroup.spice build/logic/colctl.spice
+        spice/tinyreadpath.spice benches/drivers.spice} {
+        lappend lines ".include \$ROOT/$file"
+    }
+    return [join $lines "\n"]
+}
+
+proc write_deck {name text} {
+    global root
+    set channel [open [file join $root benches $name.sp] w]
+    puts $channel $text
+    close $channel
+}
+
+# waveforms for scripts/measure.tcl: the selected word line is the sum of all
+proc waveforms {file {lines {}}} {
+    set text "let wl = [join [lmap row {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {set _ wl$row}] { + }]"
+    set names {wl reading expected dout}
+    foreach line $lines {
+        append text "\nlet $line = v(xtop.xcg.${line}0)"
+        lappend names $line
+    }
+    return "$text\nwrdata $file [join $names { }]"
+}
+
+proc stop_time {cycles} {
+    global start period
+    return [ns [expr {$start + [llength $cycles] * $period}]]
+}
+
+# access: each value read after four reads of the other, column 0 rows 0 and 1
+set cycles {}
+foreach expect {1 1 1 1 0 0 0 0 1} {
+    lappend cycles [dict create op read row [expr {$expect ? 0 : 1}] col 0 expect $expect]
+}
+set levels [dict create]
+for {set row 0} {$row < 16} {incr row} {
+    dict set levels $row [list [expr {$row == 0 ? 1 : ($row == 1 ? 0 : $row % 2)}] [expr {($row + 1) % 2}] [expr {$row % 2}] [expr {($row + 1) % 2}]]
+}
+write_deck access [join [list [header access] [fixture] [wordline_drivers] [stimulus $cycles] [presets $levels] "
+.tran 5p [stop_time $cycles]
+.control
+set wr_singlescale
+set wr_vecnames
+run
+[waveforms access.txt {bl blb}]
+.endc
+.end"] "\n"]
+
+# checkerboard: column 0 written and read row by row, the other columns hold
+# the opposite data; the second run (inv=1) is the inverse pattern
+set cycles {}
+for {set row 0} {$row < 16} {incr row} {
+    set data [expr {$row % 2 ? "1-inv" : "inv"}]
+    lappend cycles [dict create op write row $row col 0 din $data]
+}
+for {set row 0} {$row < 16} {incr row} {
+    set data [expr {$row % 2 ? "1-inv" : "inv"}]
+    lappend cycles [dict create op read row $row col 0 expect $data]
+}
+set levels [dict create]
+set held {}
+for {set row 0} {$row < 16} {incr row} {
+    set opposite [expr {$row % 2 ? "inv" : "1-inv"}]
+    dict set levels $row [list $opposite $opposite $opposite $opposite]
+    for {set col 1} {$col < 4} {incr col} {
+        lappend held [list $row $col [expr {$row % 2}]]
+    }
+}
+set checks {}
+foreach run {1 2} {
+    set inv [expr {$run - 1}]
+    if {$run == 2} {
+        lappend checks "alterparam inv=1" "reset"
+    }
+    lappend checks "run" [waveforms reads$run.txt] "let last = length(time) - 1"
+    foreach cell $held {
+        lassign $cell row col odd
+        set expected [expr {$odd ? $inv : 1 - $inv}]
+        lappend checks "let q = v(xtop.xcg.xcols.xarray.xcell_${row}_$col.q)\[last\]" \
+            "echo held r${run}_q_${row}_$col \$&q $expected"
+    }
+}
+write_deck checkerboard [join [list [header checkerboard] ".param inv=0" [fixture] [wordline_drivers] [stimulus $cycles] [presets $levels] "
+.tran 5p [stop_time $cycles]
+.control
+set wr_singlescale
+set wr_vecnames
+[join $checks "\n"]
+.endc
+.end"] "\n"]
+
+# current: four warm-up reads, then eight reads averaged
+set cycles {}
+for {set index 0} {$index < 12} {incr index} {
+    set expect [expr {$index % 2}]
+    lappend cycles [dict create op read row [expr {$expect ? 0 : 1}] col 0 expect $expect]
+}
+set from [ns [expr {$start + 4 * $period}]]
+set to [ns [expr {$start + 12 * $period}]]
+write_deck current [join [list [header current] [fixture] [wordline_drivers] [stimulus $cycles] [presets $levels] "
+.tran 5p [stop_time $cycles]
+.control
+run
+meas tran idd_avg avg i(vdd) from=$from to=$to
+let idd_avg_ua = -idd_avg * 1e6
+echo \"idd_avg_ua = \$&idd_avg_ua\"
+.endc
+.end"] "\n"]

@@ -1,0 +1,275 @@
+# Trim search and flip-point measurement: deck writer and log reader
+
+namespace eval trim {
+    variable period 4e-9
+    variable start 8e-9
+    # bench current on each of BL0/BLB0: half a cell's read current
+    variable common_ua 28.0
+    # bisection range of the differential current and its steps
+    variable range_ua 16.0
+    variable steps 9
+    # supply and temperature extremes of the residual, after the nominal point
+    variable extremes {{1.08 0} {1.08 100} {1.32 0} {1.32 100}}
+}
+
+proc trim::ns {seconds} {
+    return [format %.6gn [expr {$seconds * 1e9}]]
+}
+
+# Column 0's bitlines with their cells, the other three bitline pairs, and the
+# sense core with its dummy pair, all word lines low
+proc trim::sense_path {root} {
+    set cells {}
+    for {set row 0} {$row < 16} {incr row} {
+        for {set col 0} {$col < 4} {incr col} {
+            set node "xcells.xarray.xcell_${row}_$col"
+            set level [expr {($row + $col) % 2 ? "{vdd}" : 0}]
+            set other [expr {($row + $col) % 2 ? 0 : "{vdd}"}]
+            lappend cells ".ic v($node.q)=$level v($node.qb)=$other"
+        }
+    }
+    return ".include $root/spice/sense_core.spice\n.include $root/spice/array.spice\n.include $root/spice/columns.spice\n[join $cells "\n"]\n[sense_instances]"
+}
+
+proc trim::sense_instances {} {
+    return {
+xcore bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel_n0 vdd vdd vdd tsel_n dwl pre_n zrst sae
++ trim0 trim1 trim2 trim3 half dout vpre ibias vdd 0 sense_core
+xcells bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ pre_n vpre 0 0 0 0 0 vdd vdd vdd 0 columns
+}
+}
+
+proc trim::deck {root header netlist supply {path {}}} {
+    variable period
+    variable start
+    variable common_ua
+    if {$path eq {}} {
+        set path [sense_path $root]
+    }
+    set lines {}
+    lappend lines "* tinyreadpath offset trim"
+    lappend lines ".include $header" ".include $netlist"
+    lappend lines ".include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    lappend lines $path
+    set high [ns [expr {$period / 2}]]
+    set width [ns [expr {$period / 2 - 0.2e-9}]]
+    set first [ns $start]
+    set enable [ns [expr {$start + 0.2e-9}]]
+    set strobe [ns [expr {$start + 1.05e-9}]]
+    set strobe_width [ns [expr {$period / 2 - 1.05e-9}]]
+    lappend lines [string map [list @P@ [ns $period] @H@ $high @W@ $width @T0@ $first @TE@ $enable \
+        @TS@ $strobe @WS@ $strobe_width @ICM@ ${common_ua}u] {
+* supplies and bias
+vdd vdd 0 {vdd}
+vbench vddb 0 {vdd}
+iibias vddb ibias {ibias}
+
+* bench currents, changed only while Z is held
+ibl bl0 0 dc @ICM@
+iblb blb0 0 dc @ICM@
+
+* phase timing: precharge and Z reset release at each cycle start, the mux
+* input 200 ps later, the strobe at the fixed delay; all through kit cells
+vacc acc_s 0 pulse(0 {vdd} @T0@ 50p 50p @H@ @P@)
+ven en_s 0 pulse(0 {vdd} @TE@ 50p 50p @W@ @P@)
+vsae sae_s 0 pulse(0 {vdd} @TS@ 50p 50p @WS@ @P@)
+vread read_s 0 dc {vdd}
+vtest test_s 0 dc 0
+xbacc pre_n acc_s vddb 0 sg13g2_buf_4
+xizr zrst acc_s vddb 0 sg13g2_inv_4
+xbsae sae sae_s vddb 0 sg13g2_buf_2
+xnsel sel_n0 en_s read_s vddb 0 sg13g2_nand2_2
+xntsel tsel_n en_s test_s vddb 0 sg13g2_nand2_2
+xadwl dwl en_s test_s vddb 0 sg13g2_and2_2
+xload dout vddb 0 tb_load
+
+* trim code and HALF through kit buffers
+vtrim0 trim0_s 0 dc 0
+vtrim1 trim1_s 0 dc 0
+vtrim2 trim2_s 0 dc 0
+vtrim3 trim3_s 0 dc 0
+vhalf half_s 0 dc 0
+xbt0 trim0 trim0_s vddb 0 sg13g2_buf_1
+xbt1 trim1 trim1_s vddb 0 sg13g2_buf_1
+xbt2 trim2 trim2_s vddb 0 sg13g2_buf_1
+xbt3 trim3 trim3_s vddb 0 sg13g2_buf_1
+xbh half half_s vddb 0 sg13g2_buf_1
+
+.subckt tb_load a vddb vss
+xinv y a vddb vss sg13g2_inv_1
+xwire a vss cparasitic c=10f
+.ends
+}]
+    lappend lines ".tran 10p 2u" ".control" "set num_threads=1"
+    lappend lines {*}[search_script $supply]
+    lappend lines ".endc" ".end"
+    return [join $lines "\n"]
+}
+
+# Control lines that set a code: the bench's DC sources behind the buffers
+proc trim::set_code {code half} {
+    set lines [list "let code = $code"]
+    lappend lines {*}[apply_code]
+    lappend lines "alter vhalf dc = [expr {$half ? "\$&supply" : 0}]"
+    return $lines
+}
+
+# The vector named by variable drives the four code sources
+proc trim::apply_code {{variable code}} {
+    set lines {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend lines "let level = supply * (floor($variable / [expr {1 << $bit}]) % 2)" \
+            "alter vtrim$bit dc = \$&level"
+    }
+    return $lines
+}
+
+proc trim::set_mode {mode} {
+    if {$mode eq "read"} {
+        return [list "alter vread dc = \$&supply" "alter vtest dc = 0"]
+    }
+    return [list "alter vread dc = 0" "alter vtest dc = \$&supply"]
+}
+
+# Run to the next precharge phase (ZRST high), where DOUT still holds the
+# decision of the cycle that just ended and the inputs may change.
+proc trim::next_cycle {} {
+    return [list "delete all" "let tstop = tstop + [ns $trim::period]" \
+        "stop when time > \$&tstop" "resume" "let decision = v(dout)\[length(time) - 1\] > supply / 2"]
+}
+
+# Bisection of the flip point, printed as "flip LABEL microamps"
+proc trim::bisection {label} {
+    variable range_ua
+    variable steps
+    variable common_ua
+    set lines [list "let low = -$range_ua" "let high = $range_ua"]
+    for {set step 0} {$step < $steps} {incr step} {
+        lappend lines "let middle = (low + high) / 2" \
+            "let ibl_value = ($common_ua + middle / 2) * 1e-6" \
+            "let iblb_value = ($common_ua - middle / 2) * 1e-6" \
+            "alter ibl dc = \$&ibl_value" "alter iblb dc = \$&iblb_value"
+        lappend lines {*}[next_cycle]
+        # DOUT high: Z stayed above ZB, so the flip point lies above
+        lappend lines "if decision" "let low = middle" "else" "let high = middle" "end"
+    }
+    lappend lines "let flip = (low + high) / 2" "echo \"flip $label \$&flip \$&low \$&high\""
+    return $lines
+}
+
+# Successive approximation with HALF set, as the trim controller runs it: a bit
+# is kept while the trial current leaves DOUT low.
+proc trim::search {} {
+    variable common_ua
+    set lines [set_mode test]
+    lappend lines "alter ibl dc = ${common_ua}u" "alter iblb dc = ${common_ua}u" \
+        "alter vhalf dc = \$&supply" "let code = 0"
+    for {set bit 3} {$bit >= 0} {incr bit -1} {
+        set weight [expr {1 << $bit}]
+        lappend lines "let trial = code + $weight"
+        lappend lines {*}[apply_code trial]
+        lappend lines {*}[next_cycle]
+        lappend lines "if decision" "else" "let code = trial" "end"
+    }
+    lappend lines "echo \"code \$&code\"" "set code_found = \$&code"
+    return $lines
+}
+
+proc trim::search_script {supply} {
+    variable start
+    variable extremes
+    set lines [list "let supply = $supply" "let tstop = [ns [expr {$start - $trim::period / 2}]]" \
+        "stop when time > \$&tstop" "run"]
+    lappend lines {*}[set_mode read]
+
+    # untrimmed: either side of mid-scale
+    lappend lines {*}[set_code 7 0]
+    lappend lines {*}[bisection code7]
+    lappend lines {*}[set_code 8 0]
+    lappend lines {*}[bisection code8]
+
+    lappend lines {*}[search]
+
+    # residual at the found code, HALF off, in read mode
+    lappend lines {*}[set_mode read] "alter vhalf dc = 0"
+    lappend lines {*}[apply_code]
+    lappend lines {*}[bisection nominal]
+
+    # the fused code at the extremes: a new transient each, mismatch kept
+    foreach extreme $extremes {
+        lassign $extreme supply temperature
+        lappend lines "alterparam vdd = $supply" "reset" "option temp = $temperature"
+        lappend lines "let supply = $supply" "let code = \$code_found"
+        lappend lines {*}[apply_code] {*}[set_mode read]
+        lappend lines "let tstop = [ns [expr {$start - $trim::period / 2}]]" "delete all" \
+            "stop when time > \$&tstop" "run"
+        lappend lines {*}[bisection "v${supply}_t$temperature"]
+    }
+    return $lines
+}
+
+# Untrimmed offset and worst residual from a log. Every expected line must be
+# there, and no flip point may sit at the edge of the bisection range.
+proc trim::evaluate {log} {
+    variable range_ua
+    variable steps
+    variable extremes
+    set labels [list code7 code8 nominal]
+    foreach extreme $extremes {
+        lassign $extreme supply temperature
+        lappend labels "v${supply}_t$temperature"
+    }
+    set flips [dict create]
+    set code ""
+    foreach line [split $log "\n"] {
+        set fields [regexp -all -inline {\S+} $line]
+        switch -- [lindex $fields 0] {
+            flip {
+                if {[llength $fields] != 5} {
+                    error "garbled flip line '$line'"
+                }
+                lassign $fields - label flip low high
+                foreach value [list $flip $low $high] {
+                    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                        error "garbled flip line '$line'"
+                    }
+                }
+                set resolution [expr {2.0 * $range_ua / (1 << $steps)}]
+                if {abs($flip) > $range_ua - $resolution} {
+                    error "flip point $label lies at the edge of the +-$range_ua uA range"
+                }
+                dict set flips $label $flip
+            }
+            code {
+                if {[llength $fields] != 2 || ![string is integer -strict [lindex $fields 1]] ||
+                    [lindex $fields 1] < 0 || [lindex $fields 1] > 15} {
+                    error "garbled code line '$line'"
+                }
+                set code [lindex $fields 1]
+            }
+        }
+    }
+    foreach label $labels {
+        if {![dict exists $flips $label]} {
+            error "no flip point '$label' in the log"
+        }
+    }
+    if {$code eq ""} {
+        error "no trim code in the log"
+    }
+
+    set residual 0.0
+    foreach label [lrange $labels 2 end] {
+        set value [dict get $flips $label]
+        if {abs($value) > abs($residual)} {
+            set residual $value
+        }
+    }
+    set report [dict create code $code]
+    dict for {label value} $flips {
+        dict set report "flip_$label" [format %.4f $value]
+    }
+    return [dict create untrimmed [expr {([dict get $flips code7] + [dict get $flips code8]) / 2.0}] \
+        residual [expr {abs($residual)}] report $report]
+}

@@ -1,0 +1,134 @@
+# Tests of scripts/measure.tcl
+package require tcltest
+namespace import tcltest::*
+tcltest::configure -verbose e {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts measure.tcl]
+set cases [file join $root tests cases]
+set vdd 1.2
+
+# Waveform of a sequence of reads. Each read is {expected access_ns}; the word
+# line rises at 1 ns + 4 ns x index and DOUT ramps over 100 ps to cross VDD/2
+# exactly access_ns after the word line. BL dips by the given mV during read 0.
+proc write_reads {path reads {dip_mv 0}} {
+    set rows {}
+    set dout [expr {[lindex $reads 0 0] ? 0.0 : 1.2}]
+    set index 0
+    foreach read $reads {
+        lassign $read expected access
+        set start [expr {1e-9 + 4e-9 * $index}]
+        set exp [expr {$expected * 1.2}]
+        set crossing [expr {$start + 0.05e-9 + $access * 1e-9}]
+        set dip [expr {$index == 0 ? $dip_mv * 1e-3 : 0.0}]
+        lappend rows [list [expr {$start - 0.5e-9}] 0.0 1.2 $exp $dout 0.95]
+        lappend rows [list $start 0.0 1.2 $exp $dout 0.95]
+        lappend rows [list [expr {$start + 0.1e-9}] 1.2 1.2 $exp $dout 0.95]
+        lappend rows [list [expr {$start + 0.3e-9}] 1.2 1.2 $exp $dout [expr {0.95 - $dip}]]
+        if {$crossing - 0.05e-9 > $start + 0.1e-9} {
+            lappend rows [list [expr {$crossing - 0.05e-9}] 1.2 1.2 $exp $dout 0.95]
+        }
+        set dout [expr {$expected ? 1.2 : 0.0}]
+        lappend rows [list [expr {$crossing + 0.05e-9}] 1.2 1.2 $exp $dout 0.95]
+        lappend rows [list [expr {$start + 2.0e-9}] 1.2 1.2 $exp $dout 0.95]
+        lappend rows [list [expr {$start + 2.1e-9}] 0.0 1.2 $exp $dout 0.95]
+        incr index
+    }
+    set channel [open $path w]
+    puts $channel " time wl reading expected dout bl"
+    foreach row $rows {
+        puts $channel " [join $row { }]"
+    }
+    close $channel
+    return $path
+}
+
+test crossings-rise-fall {crossings picks the asked direction and interpolates} -body {
+    set times {0 1 2 3}
+    set values {0 1 1 0}
+    list [measure::crossings $times $values 0.25 rise] [measure::crossings $times $values 0.25 fall]
+} -result {0.25 2.75}
+
+test value-at-interpolates {value_at interpolates between samples} -body {
+    format %.3f [measure::value_at {0 1e-9 2e-9} {0 1 3} 1.5e-9]
+} -result 2.000
+
+test access-known {access time of a known edge} -body {
+    set path [write_reads [makeFile {} reads1.txt] {{1 0.8} {0 0.7}}]
+    set table [measure::read_table $path]
+    format %.4f [measure::worst_access_ns $table $vdd]
+} -result 0.8000
+
+test access-worst-first {the worst access is found when it comes first} -body {
+    set path [write_reads [makeFile {} reads2.txt] {{1 1.3} {0 0.6}}]
+    format %.4f [measure::worst_access_ns [measure::read_table $path] $vdd]
+} -result 1.3000
+
+test access-worst-last {the worst access is found when it comes last} -body {
+    set path [write_reads [makeFile {} reads3.txt] {{1 0.6} {0 1.3}}]
+    format %.4f [measure::worst_access_ns [measure::read_table $path] $vdd]
+} -result 1.3000
+
+test access-skips-held-dout {a read that leaves DOUT unchanged gives no access time} -body {
+    set path [write_reads [makeFile {} reads4.txt] {{1 0.5} {1 0.9} {0 0.7}}]
+    llength [measure::access_times [measure::read_table $path] $vdd]
+} -result 2
+
+test access-wrong-data {a read that ends on the wrong value fails} -body {
+    set path [write_reads [makeFile {} reads5.txt] {{1 0.5} {0 0.7}}]
+    set table [measure::read_table $path]
+    dict set table expected [lmap value [dict get $table expected] {expr {1.2 - $value}}]
+    measure::access_times $table $vdd
+} -returnCodes error -match glob -result {*gave DOUT=*}
+
+test correct-reads-counts {correct_reads counts matching reads only} -body {
+    set path [write_reads [makeFile {} reads6.txt] {{1 0.5} {0 0.7} {1 0.6}}]
+    set table [measure::read_table $path]
+    set good [measure::correct_reads $table $vdd]
+    set exp [dict get $table expected]
+    set times [dict get $table time]
+    dict set table expected [lmap time $times value $exp {expr {$time > 8e-9 ? 1.2 - $value : $value}}]
+    list $good [measure::correct_reads $table $vdd]
+} -result {3 2}
+
+test swing-known {bitline swing of a known dip, in mV} -body {
+    set path [write_reads [makeFile {} reads7.txt] {{1 0.5} {0 0.7}} 30]
+    format %.1f [measure::swing_mv [measure::read_table $path] $vdd {bl}]
+} -result 30.0
+
+test table-garbled {a number that does not parse fails} -body {
+    measure::read_table [file join $cases garbled_table.txt]
+} -returnCodes error -match glob -result {*'oops' is not a number*}
+
+test table-short-row {a short row fails} -body {
+    measure::read_table [file join $cases short_row_table.txt]
+} -returnCodes error -match glob -result {*has 2 fields, expected 3*}
+
+test table-missing {a missing file fails} -body {
+    measure::read_table [file join $cases no_such_table.txt]
+} -returnCodes error -match glob -result {*no waveform file*}
+
+test column-missing {a missing column fails} -body {
+    set path [write_reads [makeFile {} reads8.txt] {{1 0.5}}]
+    measure::column [measure::read_table $path] blb
+} -returnCodes error -match glob -result {*no column 'blb'*}
+
+test held-cells {held cells are judged against their expected level} -body {
+    set channel [open [file join $cases held_cells.log]]
+    set log [read $channel]
+    close $channel
+    measure::held_cells $log $vdd
+} -result {q_0_1 1 q_1_1 1 q_2_1 0 q_3_1 0}
+
+test held-garbled {a garbled held-cell line fails} -body {
+    set channel [open [file join $cases held_garbled.log]]
+    set log [read $channel]
+    close $channel
+    measure::held_cells $log $vdd
+} -returnCodes error -match glob -result {*garbled held-cell line*}
+
+set failed $tcltest::numTests(Failed)
+cleanupTests
+if {$failed} {
+    exit 1
+}

@@ -1,0 +1,85 @@
+# Tests of scripts/trim.tcl
+package require tcltest
+namespace import tcltest::*
+tcltest::configure -verbose e {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts trim.tcl]
+set cases [file join $root tests cases]
+
+proc log_with {flips {code 5}} {
+    set lines [list "some ngspice chatter" "code $code"]
+    dict for {label value} $flips {
+        lappend lines "flip $label $value [expr {$value - 0.03}] [expr {$value + 0.03}]"
+    }
+    return [join $lines "\n"]
+}
+
+set good [dict create code7 1.05 code8 1.55 nominal 0.05 v1.08_t0 -0.4 v1.08_t100 0.2 v1.32_t0 0.3 v1.32_t100 0.1]
+
+test evaluate-known {untrimmed is the mid-scale flip point, residual the worst magnitude} -body {
+    set result [trim::evaluate [log_with $good]]
+    list [format %.3f [dict get $result untrimmed]] [format %.3f [dict get $result residual]] \
+        [dict get $result report code]
+} -result {1.300 0.400 5}
+
+test evaluate-worst-order {the worst residual is found first or last} -body {
+    set first [dict replace $good nominal 0.9]
+    set last [dict replace $good v1.32_t100 -0.9]
+    list [dict get [trim::evaluate [log_with $first]] residual] [dict get [trim::evaluate [log_with $last]] residual]
+} -result {0.9 0.9}
+
+test evaluate-missing-flip {a missing flip point fails} -body {
+    trim::evaluate [log_with [dict remove $good v1.32_t0]]
+} -returnCodes error -result {no flip point 'v1.32_t0' in the log}
+
+test evaluate-missing-code {a log without the code fails} -body {
+    trim::evaluate [string map {"code 5" ""} [log_with $good]]
+} -returnCodes error -result {no trim code in the log}
+
+test evaluate-garbled {a garbled flip line fails} -body {
+    trim::evaluate "[log_with $good]\nflip nominal nan 0 1"
+} -returnCodes error -match glob -result {garbled flip line*}
+
+test evaluate-range-edge {a flip point at the range edge fails} -body {
+    trim::evaluate [log_with [dict replace $good code8 15.98]]
+} -returnCodes error -match glob -result {*edge of the*}
+
+# The search against a behavioural path with a known offset of 1.3 uA and
+# a DAC step worth 0.5 uA: code 5 leaves 1.3 + 0.5 x (5 - 7.5) = 0.05 uA.
+test search-known-offset {the deck finds the known flip points and code} -body {
+    set directory [makeDirectory trimrun]
+    set header [file join $directory header.spice]
+    set channel [open $header w]
+    puts $channel ".lib $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt"
+    puts $channel ".lib $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ"
+    puts $channel ".param vdd=1.2 ibias=10u"
+    close $channel
+    set empty [makeFile {} empty.spice $directory]
+    set channel [open [file join $cases trim_path.spice]]
+    set path [read $channel]
+    close $channel
+    set deck [file join $directory trim.sp]
+    set channel [open $deck w]
+    puts $channel [trim::deck $root $header $empty 1.2 $path]
+    close $channel
+    set channel [open [file join $directory .spiceinit] w]
+    puts $channel "osdi '$env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'"
+    puts $channel "set num_threads=1"
+    close $channel
+    cd $directory
+    exec ngspice -b $deck > trim.log 2>@1
+    set channel [open trim.log]
+    set result [trim::evaluate [read $channel]]
+    close $channel
+    cd $root
+    # the bisection resolves 32 uA in 512 steps
+    list [expr {abs([dict get $result untrimmed] - 1.30) < 0.04}] \
+        [expr {abs([dict get $result residual] - 0.05) < 0.04}] [dict get $result report code]
+} -result {1 1 5}
+
+set failed $tcltest::numTests(Failed)
+cleanupTests
+if {$failed} {
+    exit 1
+}
