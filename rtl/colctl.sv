@@ -3,7 +3,7 @@
 // right after the rising edge. While CLK is high the addressed mux input
 // (read), the dummy pair (test) or the write select (write) is on, and while
 // CLK is low the bitlines precharge and Z is reset. A delayed copy of CLK
-// make every access input turn on after precharge is off and turn off before
+// makes every access input turn on after precharge is off and turn off before
 // precharge is on again.
 module colctl (
     input  logic       CLK,
@@ -80,8 +80,8 @@ module colctl (
     (* keep *) sg13g2_inv_2   u_dwl_drv  (.A(dummy_n), .Y(DWL));
 
     // Z reset is set together with the mux turning off. Gating it with the
-    // late tap instead would glitch, because the write latch opens before
-    // clock_delayed falls.
+    // delayed clock instead would glitch low after a write, because the write
+    // latch opens before clock_delayed falls.
     logic reset_z;
     (* keep *) sg13g2_nand2_1 u_zrst_gate (.A(CLK), .B(sense), .Y(reset_z));
     (* keep *) sg13g2_buf_2   u_zrst_drv  (.A(reset_z), .X(ZRST));

@@ -4,7 +4,7 @@ namespace eval trim {
     variable period 4e-9
     variable start 8e-9
     # bench current on each of BL0/BLB0: half a cell's read current
-    variable common_ua 28.0
+    variable common_ua 11.0
     # bisection range of the differential current and its steps
     variable range_ua 16.0
     variable steps 9

@@ -1,12 +1,9 @@
 #!/usr/bin/env tclsh
-# Gate-level Verilog (Yosys write_verilog -noattr) to a SPICE subcircuit of kit cells
-#
+# Mapped Yosys netlist to a SPICE subcircuit of kit cells
 # usage: tclsh scripts/v2spice.tcl NETLIST.v CELLS.spice OUT.spice
-#
-# Cell pins are written in the order of the kit's .subckt lines, and the
-# supplies VDD and VSS are added to every instance and to the subcircuit's own
-# ports. Bus bits become NAME<index> (COL[1] is COL1).
 
+# Pins follow the kit's .subckt order with VDD and VSS appended, and bus bits
+# become NAME<index>, so COL[1] is COL1.
 proc fail {message} {
     puts stderr "v2spice: error: $message"
     exit 1

@@ -10,14 +10,14 @@ C {devices/iopin.sym} 1200 -320 0 0 {name=p3 lab=SL}
 C {devices/iopin.sym} 1200 -280 0 0 {name=p4 lab=SLB}
 C {devices/iopin.sym} 1200 -240 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} 1200 -200 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=M1 l=0.13u w=22.4u ng=112 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W 22.4u ng 112: 112 off access devices of 0.2u} 240 -278 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=M1 l=0.8u w=16.8u ng=112 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W 16.8u L 0.8u ng 112: 112 off access devices} 240 -278 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 -230 0 0 {name=l1 lab=BL}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l2 lab=VSS}
 C {devices/lab_pin.sym} 220 -170 0 0 {name=l3 lab=SL}
 C {devices/lab_pin.sym} 220 -200 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 -200 0 0 {name=M2 l=0.13u w=22.4u ng=112 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W 22.4u ng 112: as M1} 560 -278 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -200 0 0 {name=M2 l=0.8u w=16.8u ng=112 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W 16.8u L 0.8u ng 112: as M1} 560 -278 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 540 -230 0 0 {name=l5 lab=BLB}
 C {devices/lab_pin.sym} 500 -200 0 0 {name=l6 lab=VSS}
 C {devices/lab_pin.sym} 540 -170 0 0 {name=l7 lab=SLB}

@@ -1,0 +1,22 @@
+set wb 4u; set lb 2u; set wbh 2u
+set wpb 5u; set lpb 2u
+set wrcl 0.5u; set lrcl 48u
+set wcp 4u; set lcp 0.5u
+set wtail 2.4u; set wpair 8u; set lpair 2u
+set wsrcb 10u; set lsrcb 4u; set wsrc 5u
+set wfc 4u; set lfc 0.5u
+set wld 4u; set lld 4u
+set wf 16u; set lf 0.15u
+set wib 14u; set wibr 12u; set wfr 16u
+set ws 16u; set ls 0.2u; set wcopy 8u
+set wdr 2u; set wsr 8u; set lsr 0.13u
+set wca 10u; set wcb 22u; set wcbr 26u; set wcx 26u
+set wk 16u; set lk 0.5u
+set wnc 16u; set lnc 0.5u
+set wnm 16u; set lnm 1u
+set lrn 15.4u
+set wsw 1u
+set wrz 0.5u; set lrzt 40u; set lrzb 49u
+set wpz 4u; set lpz 2u
+set wzb 10u; set wzs 4u; set lzs 0.5u
+set wccz 20u; set wclz 10u

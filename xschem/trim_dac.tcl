@@ -1,0 +1,25 @@
+set ports {
+    {io Z} {io VZREF} {in TRIM0} {in TRIM1} {in TRIM2} {in TRIM3} {in HALF} {in VBN} {in VBP} {io VDD} {io VSS}
+}
+set devices {}
+proc dev {name kind pins params reason} {
+    global devices
+    lappend devices [list $name $kind $pins $params $reason]
+}
+
+# binary-weighted sources, 1 uA per unit from the 5 uA VBP diode
+foreach i {0 1 2 3} w {1u 2u 4u 8u} ws {0.5u 1u 2u 4u} ng {1 2 4 8} {
+    dev MU$i p "S$i VBP VDD VDD" "w=$w l=2u ng=$ng" "W $w in 1u fingers: [expr {1 << $i}] uA"
+    dev MZ$i p "Z TRIMB$i S$i VDD" "w=$ws l=0.13u" "W $ws: scaled with the bit, keeps MU$i saturated"
+    dev MD$i p "VZREF TRIM$i S$i VDD" "w=$ws l=0.13u" "steers bit $i into the dump"
+    dev MIP$i p "TRIMB$i TRIM$i VDD VDD" "w=0.5u l=0.13u" "TRIM$i inverter"
+    dev MIN$i n "TRIMB$i TRIM$i VSS VSS" "w=0.3u l=0.13u" "TRIM$i inverter"
+}
+
+# fixed sink of 8 LSB and the half-LSB cell, which feeds Z unless HALF is high
+dev MK n "Z VBN VSS VSS" "w=2.91u l=2u" "W 2.91u: 8 LSB at Z, VDS above the VBN diode"
+dev MUH p "SH VBP VDD VDD" "w=1u l=4u" "L 4u: half of the 1 uA unit"
+dev MZH p "Z HALF SH VDD" "w=0.5u l=0.13u" "half LSB into Z while HALF is low"
+dev MDH p "VZREF HALFB SH VDD" "w=0.5u l=0.13u" "otherwise into the dump"
+dev MHIP p "HALFB HALF VDD VDD" "w=0.5u l=0.13u" "HALF inverter"
+dev MHIN n "HALFB HALF VSS VSS" "w=0.3u l=0.13u" "HALF inverter"
