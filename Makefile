@@ -19,7 +19,13 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 # generated sources are committed; these rules keep them in step with their generators
-generated: spice/array.spice $(BENCHES)
+generated: spice/array.spice $(BENCHES) xschem/cdu.sch xschem/trim_dac.sch
+
+xschem/cdu.sch: xschem/cdu.tcl xschem/cdu_sizes.tcl scripts/gen_schematic.tcl
+	tclsh scripts/gen_schematic.tcl $< $@
+
+xschem/trim_dac.sch: xschem/trim_dac.tcl scripts/gen_schematic.tcl
+	tclsh scripts/gen_schematic.tcl $< $@
 
 spice/array.spice: scripts/gen_array.tcl
 	tclsh $<

@@ -3,11 +3,17 @@
 namespace eval trim {
     variable period 4e-9
     variable start 8e-9
+    # mux and strobe after the cycle start, as colctl and the access bench place them
+    variable enable_delay 0.45e-9
+    variable strobe_delay 1.5e-9
     # bench current on each of BL0/BLB0: half a cell's read current
     variable common_ua 11.0
     # bisection range of the differential current and its steps
     variable range_ua 16.0
-    variable steps 9
+    variable steps_full 7
+    # the extremes search near the nominal flip point
+    variable range_extreme_ua 4.0
+    variable steps_extreme 5
     # supply and temperature extremes of the residual, after the nominal point
     variable extremes {{1.08 0} {1.08 100} {1.32 0} {1.32 100}}
 }
@@ -16,33 +22,33 @@ proc trim::ns {seconds} {
     return [format %.6gn [expr {$seconds * 1e9}]]
 }
 
-# Column 0's bitlines with their cells, the other three bitline pairs, and the
-# sense core with its dummy pair, all word lines low
+# Column 0 with its cells, row load, precharge and idle write driver, and the
+# sense core with its dummy pair. The other mux inputs stay off, so they sit on VPRE.
 proc trim::sense_path {root} {
-    set cells {}
+    set lines [list ".include $root/spice/sense_core.spice"]
     for {set row 0} {$row < 16} {incr row} {
-        for {set col 0} {$col < 4} {incr col} {
-            set node "xcells.xarray.xcell_${row}_$col"
-            set level [expr {($row + $col) % 2 ? "{vdd}" : 0}]
-            set other [expr {($row + $col) % 2 ? 0 : "{vdd}"}]
-            lappend cells ".ic v($node.q)=$level v($node.qb)=$other"
-        }
+        lappend lines "xcell_$row bl0 blb0 0 vdd 0 bitcell"
+        set level [expr {$row % 2 ? "{vdd}" : 0}]
+        set other [expr {$row % 2 ? 0 : "{vdd}"}]
+        lappend lines ".ic v(xcell_$row.q)=$level v(xcell_$row.qb)=$other"
     }
-    return ".include $root/spice/sense_core.spice\n.include $root/spice/array.spice\n.include $root/spice/columns.spice\n[join $cells "\n"]\n[sense_instances]"
+    lappend lines [sense_instances]
+    return [join $lines "\n"]
 }
 
 proc trim::sense_instances {} {
-    return {
-xcore bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel_n0 vdd vdd vdd tsel_n dwl pre_n zrst sae
-+ trim0 trim1 trim2 trim3 half dout vpre ibias vdd 0 sense_core
-xcells bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ pre_n vpre 0 0 0 0 0 vdd vdd vdd 0 columns
-}
+    return {xrowload bl0 blb0 vdd vdd vdd 0 rowload
+xprecharge bl0 blb0 pre_n vpre vdd precharge
+xwrite bl0 blb0 0 0 vdd 0 write_driver
+xcore bl0 vpre vpre vpre blb0 vpre vpre vpre sel_n0 vdd vdd vdd tsel_n dwl pre_n zrst sae
++ trim0 trim1 trim2 trim3 half dout vpre ibias vdd 0 sense_core}
 }
 
 proc trim::deck {root header netlist supply {path {}}} {
     variable period
     variable start
+    variable enable_delay
+    variable strobe_delay
     variable common_ua
     if {$path eq {}} {
         set path [sense_path $root]
@@ -53,11 +59,11 @@ proc trim::deck {root header netlist supply {path {}}} {
     lappend lines ".include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     lappend lines $path
     set high [ns [expr {$period / 2}]]
-    set width [ns [expr {$period / 2 - 0.2e-9}]]
+    set width [ns [expr {$period / 2 - $enable_delay}]]
     set first [ns $start]
-    set enable [ns [expr {$start + 0.2e-9}]]
-    set strobe [ns [expr {$start + 1.05e-9}]]
-    set strobe_width [ns [expr {$period / 2 - 1.05e-9}]]
+    set enable [ns [expr {$start + $enable_delay}]]
+    set strobe [ns [expr {$start + $strobe_delay}]]
+    set strobe_width [ns [expr {$period / 2 - $strobe_delay}]]
     lappend lines [string map [list @P@ [ns $period] @H@ $high @W@ $width @T0@ $first @TE@ $enable \
         @TS@ $strobe @WS@ $strobe_width @ICM@ ${common_ua}u] {
 * supplies and bias
@@ -70,7 +76,7 @@ ibl bl0 0 dc @ICM@
 iblb blb0 0 dc @ICM@
 
 * phase timing: precharge and Z reset release at each cycle start, the mux
-* input 200 ps later, the strobe at the fixed delay; all through kit cells
+* input later, the strobe at the fixed delay; all through kit cells
 vacc acc_s 0 pulse(0 {vdd} @T0@ 50p 50p @H@ @P@)
 ven en_s 0 pulse(0 {vdd} @TE@ 50p 50p @W@ @P@)
 vsae sae_s 0 pulse(0 {vdd} @TS@ 50p 50p @WS@ @P@)
@@ -136,25 +142,34 @@ proc trim::set_mode {mode} {
 # decision of the cycle that just ended and the inputs may change.
 proc trim::next_cycle {} {
     return [list "delete all" "let tstop = tstop + [ns $trim::period]" \
-        "stop when time > \$&tstop" "resume" "let decision = v(dout)\[length(time) - 1\] > supply / 2"]
+        "stop when time > \$&tstop" "resume" "let decision = v(dout)\[length(time) - 1\] gt supply / 2"]
 }
 
-# Bisection of the flip point, printed as "flip LABEL microamps"
-proc trim::bisection {label} {
+# Bisection of the flip point around a centre (a vector name or a number),
+# printed as "flip LABEL microamps low high centre range"
+proc trim::bisection {label {center 0} {range {}} {steps {}}} {
     variable range_ua
-    variable steps
+    variable steps_full
     variable common_ua
-    set lines [list "let low = -$range_ua" "let high = $range_ua"]
+    if {$range eq {}} {
+        set range $range_ua
+    }
+    if {$steps eq {}} {
+        set steps $steps_full
+    }
+    set lines [list "let center = $center" "let low = center - $range" "let high = center + $range"]
     for {set step 0} {$step < $steps} {incr step} {
         lappend lines "let middle = (low + high) / 2" \
             "let ibl_value = ($common_ua + middle / 2) * 1e-6" \
             "let iblb_value = ($common_ua - middle / 2) * 1e-6" \
             "alter ibl dc = \$&ibl_value" "alter iblb dc = \$&iblb_value"
         lappend lines {*}[next_cycle]
+
         # DOUT high: Z stayed above ZB, so the flip point lies above
         lappend lines "if decision" "let low = middle" "else" "let high = middle" "end"
     }
-    lappend lines "let flip = (low + high) / 2" "echo \"flip $label \$&flip \$&low \$&high\""
+    lappend lines "let flip = (low + high) / 2" \
+        "echo \"flip $label \$&flip \$&low \$&high \$&center $range\""
     return $lines
 }
 
@@ -179,15 +194,15 @@ proc trim::search {} {
 proc trim::search_script {supply} {
     variable start
     variable extremes
+    variable range_extreme_ua
+    variable steps_extreme
     set lines [list "let supply = $supply" "let tstop = [ns [expr {$start - $trim::period / 2}]]" \
         "stop when time > \$&tstop" "run"]
-    lappend lines {*}[set_mode read]
 
-    # untrimmed: either side of mid-scale
-    lappend lines {*}[set_code 7 0]
-    lappend lines {*}[bisection code7]
-    lappend lines {*}[set_code 8 0]
-    lappend lines {*}[bisection code8]
+    # untrimmed: code 8 with HALF set is the DAC's mid-scale
+    lappend lines {*}[set_mode read]
+    lappend lines {*}[set_code 8 1]
+    lappend lines {*}[bisection untrimmed]
 
     lappend lines {*}[search]
 
@@ -195,8 +210,10 @@ proc trim::search_script {supply} {
     lappend lines {*}[set_mode read] "alter vhalf dc = 0"
     lappend lines {*}[apply_code]
     lappend lines {*}[bisection nominal]
+    lappend lines "set center_found = \$&flip"
 
-    # the fused code at the extremes: a new transient each, mismatch kept
+    # the fused code at the extremes, near the nominal flip point: a new
+    # transient each, mismatch kept
     foreach extreme $extremes {
         lassign $extreme supply temperature
         lappend lines "alterparam vdd = $supply" "reset" "option temp = $temperature"
@@ -204,18 +221,16 @@ proc trim::search_script {supply} {
         lappend lines {*}[apply_code] {*}[set_mode read]
         lappend lines "let tstop = [ns [expr {$start - $trim::period / 2}]]" "delete all" \
             "stop when time > \$&tstop" "run"
-        lappend lines {*}[bisection "v${supply}_t$temperature"]
+        lappend lines {*}[bisection "v${supply}_t$temperature" "\$center_found" $range_extreme_ua $steps_extreme]
     }
     return $lines
 }
 
 # Untrimmed offset and worst residual from a log. Every expected line must be
-# there, and no flip point may sit at the edge of the bisection range.
+# there, and no flip point may sit at the edge of its bisection range.
 proc trim::evaluate {log} {
-    variable range_ua
-    variable steps
     variable extremes
-    set labels [list code7 code8 nominal]
+    set labels [list untrimmed nominal]
     foreach extreme $extremes {
         lassign $extreme supply temperature
         lappend labels "v${supply}_t$temperature"
@@ -226,18 +241,17 @@ proc trim::evaluate {log} {
         set fields [regexp -all -inline {\S+} $line]
         switch -- [lindex $fields 0] {
             flip {
-                if {[llength $fields] != 5} {
+                if {[llength $fields] != 7} {
                     error "garbled flip line '$line'"
                 }
-                lassign $fields - label flip low high
-                foreach value [list $flip $low $high] {
+                lassign $fields - label flip low high center range
+                foreach value [list $flip $low $high $center $range] {
                     if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
                         error "garbled flip line '$line'"
                     }
                 }
-                set resolution [expr {2.0 * $range_ua / (1 << $steps)}]
-                if {abs($flip) > $range_ua - $resolution} {
-                    error "flip point $label lies at the edge of the +-$range_ua uA range"
+                if {abs($flip - $center) > $range - abs($high - $low)} {
+                    error "flip point $label lies at the edge of its range, $center +- $range uA"
                 }
                 dict set flips $label $flip
             }
@@ -260,7 +274,7 @@ proc trim::evaluate {log} {
     }
 
     set residual 0.0
-    foreach label [lrange $labels 2 end] {
+    foreach label [lrange $labels 1 end] {
         set value [dict get $flips $label]
         if {abs($value) > abs($residual)} {
             set residual $value
@@ -270,6 +284,5 @@ proc trim::evaluate {log} {
     dict for {label value} $flips {
         dict set report "flip_$label" [format %.4f $value]
     }
-    return [dict create untrimmed [expr {([dict get $flips code7] + [dict get $flips code8]) / 2.0}] \
-        residual [expr {abs($residual)}] report $report]
+    return [dict create untrimmed [dict get $flips untrimmed] residual [expr {abs($residual)}] report $report]
 }

@@ -10,12 +10,12 @@ set cases [file join $root tests cases]
 proc log_with {flips {code 5}} {
     set lines [list "some ngspice chatter" "code $code"]
     dict for {label value} $flips {
-        lappend lines "flip $label $value [expr {$value - 0.03}] [expr {$value + 0.03}]"
+        lappend lines "flip $label $value [expr {$value - 0.06}] [expr {$value + 0.06}] 0 16"
     }
     return [join $lines "\n"]
 }
 
-set good [dict create code7 1.05 code8 1.55 nominal 0.05 v1.08_t0 -0.4 v1.08_t100 0.2 v1.32_t0 0.3 v1.32_t100 0.1]
+set good [dict create untrimmed 1.3 nominal 0.05 v1.08_t0 -0.4 v1.08_t100 0.2 v1.32_t0 0.3 v1.32_t100 0.1]
 
 test evaluate-known {untrimmed is the mid-scale flip point, residual the worst magnitude} -body {
     set result [trim::evaluate [log_with $good]]
@@ -42,8 +42,8 @@ test evaluate-garbled {a garbled flip line fails} -body {
 } -returnCodes error -match glob -result {garbled flip line*}
 
 test evaluate-range-edge {a flip point at the range edge fails} -body {
-    trim::evaluate [log_with [dict replace $good code8 15.98]]
-} -returnCodes error -match glob -result {*edge of the*}
+    trim::evaluate [log_with [dict replace $good untrimmed 15.95]]
+} -returnCodes error -match glob -result {*edge of its range*}
 
 # The search against a behavioural path with a known offset of 1.3 uA and
 # a DAC step worth 0.5 uA: code 5 leaves 1.3 + 0.5 x (5 - 7.5) = 0.05 uA.
@@ -70,12 +70,13 @@ test search-known-offset {the deck finds the known flip points and code} -body {
     cd $directory
     exec ngspice -b $deck > trim.log 2>@1
     set channel [open trim.log]
-    set result [trim::evaluate [read $channel]]
+    set text [read $channel]
+    set result [trim::evaluate $text]
     close $channel
     cd $root
-    # the bisection resolves 32 uA in 512 steps
-    list [expr {abs([dict get $result untrimmed] - 1.30) < 0.04}] \
-        [expr {abs([dict get $result residual] - 0.05) < 0.04}] [dict get $result report code]
+    # the bisection resolves 32 uA in 128 steps, the extremes 8 uA in 32
+    list [expr {abs([dict get $result untrimmed] - 1.30) < 0.13}] \
+        [expr {abs([dict get $result residual] - 0.05) < 0.13}] [dict get $result report code]
 } -result {1 1 5}
 
 set failed $tcltest::numTests(Failed)

@@ -88,7 +88,8 @@ dev MRZN n {Z ZRST VZREF VSS} {w=$wsw l=0.13u} "W $wsw: resets Z in 0.2 ns"
 dev MRZP p {Z ZRSTB VZREF VDD} {w=$wsw l=0.13u} "transmission gate"
 dev MRBN n {ZB ZRST VZREF VSS} {w=$wsw l=0.13u} "resets ZB"
 dev MRBP p {ZB ZRSTB VZREF VDD} {w=$wsw l=0.13u} "transmission gate"
-dev MEQ n {Z ZRST ZB VSS} {w=$wsw l=0.13u} "equalises Z and ZB"
+dev MEQ n {Z ZRST ZB VSS} {w=$weq l=0.13u} "W $weq: Z - ZB under 1 mV before release"
+dev MEQP p {Z ZRSTB ZB VDD} {w=$weq l=0.13u} "PMOS half of the equaliser"
 
 # VZREF buffer
 dev RZT rh {VDD VZT} {w=$wrz l=$lrzt} "VZREF divider, 0.55 VDD"

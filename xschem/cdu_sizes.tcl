@@ -13,9 +13,9 @@ set wdr 2u; set wsr 8u; set lsr 0.13u
 set wca 10u; set wcb 22u; set wcbr 26u; set wcx 26u
 set wk 16u; set lk 0.5u
 set wnc 16u; set lnc 0.5u
-set wnm 16u; set lnm 1u
+set wnm 8u; set lnm 0.5u
 set lrn 15.4u
-set wsw 1u
+set wsw 1u; set weq 4u
 set wrz 0.5u; set lrzt 40u; set lrzb 49u
 set wpz 4u; set lpz 2u
 set wzb 10u; set wzs 4u; set lzs 0.5u

@@ -1,5 +1,5 @@
 set ports {
-    {io Z} {io VZREF} {in TRIM0} {in TRIM1} {in TRIM2} {in TRIM3} {in HALF} {in VBN} {in VBP} {io VDD} {io VSS}
+    {io Z} {io ZB} {io VZREF} {in TRIM0} {in TRIM1} {in TRIM2} {in TRIM3} {in HALF} {in VBN} {in VBP} {io VDD} {io VSS}
 }
 set devices {}
 proc dev {name kind pins params reason} {
@@ -23,3 +23,8 @@ dev MZH p "Z HALF SH VDD" "w=0.5u l=0.13u" "half LSB into Z while HALF is low"
 dev MDH p "VZREF HALFB SH VDD" "w=0.5u l=0.13u" "otherwise into the dump"
 dev MHIP p "HALFB HALF VDD VDD" "w=0.5u l=0.13u" "HALF inverter"
 dev MHIN n "HALFB HALF VSS VSS" "w=0.3u l=0.13u" "HALF inverter"
+
+# off copies of the Z devices, so ZB has the same capacitance and the latch
+# kickback and ZRST charge injection stay symmetric
+dev MYZ p "ZB VDD VDD VDD" "w=8u l=0.13u ng=8" "W 8u: the four Z switches and MZH, off"
+dev MYK n "ZB VSS VSS VSS" "w=2.91u l=2u" "matches MK, off"

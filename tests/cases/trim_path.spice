@@ -18,4 +18,5 @@ rib ibias 0 1k
 bcode mcode 0 v = u(v(trim0) - 0.6) + 2 * u(v(trim1) - 0.6) + 4 * u(v(trim2) - 0.6) + 8 * u(v(trim3) - 0.6)
 bdac mdac 0 v = 0.5 * (v(mcode) - 7.5 - 0.5 * u(v(half) - 0.6))
 bdiff mdiff 0 v = (1 - u(v(dwl) - 0.6)) * (v(blb0) - v(bl0)) * 1e6
-bdout dout 0 v = 1.2 * u(1.3 + v(mdac) - v(mdiff))
+* DOUT low is 1 mV, not exactly zero, as a real latch leaves it
+bdout dout 0 v = 0.001 + 1.199 * u(1.3 + v(mdac) - v(mdiff))
