@@ -79,11 +79,12 @@ module colctl (
     (* keep *) sg13g2_nand2_1 u_dwl_gate (.A(CLK), .B(test_read), .Y(dummy_n));
     (* keep *) sg13g2_inv_2   u_dwl_drv  (.A(dummy_n), .Y(DWL));
 
-    // Z reset is set together with the mux turning off. Gating it with the
-    // delayed clock instead would glitch low after a write, because the write
-    // latch opens before clock_delayed falls.
+    // Z reset is set together with the mux turning off and released together
+    // with the mux turning on, so Z integrates no offset current before the
+    // cell current can arrive. CLK in the gate sets it at once when CLK falls,
+    // before the write latch opens.
     logic reset_z;
-    (* keep *) sg13g2_nand2_1 u_zrst_gate (.A(CLK), .B(sense), .Y(reset_z));
+    (* keep *) sg13g2_nand3_1 u_zrst_gate (.A(CLK), .B(clock_delayed), .C(sense), .Y(reset_z));
     (* keep *) sg13g2_buf_2   u_zrst_drv  (.A(reset_z), .X(ZRST));
 
     logic strobe_n;

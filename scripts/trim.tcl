@@ -75,15 +75,15 @@ iibias vddb ibias {ibias}
 ibl bl0 0 dc @ICM@
 iblb blb0 0 dc @ICM@
 
-* phase timing: precharge and Z reset release at each cycle start, the mux
-* input later, the strobe at the fixed delay; all through kit cells
+* phase timing: precharge releases at each cycle start, the mux input and Z
+* reset later, the strobe at the fixed delay; all through kit cells
 vacc acc_s 0 pulse(0 {vdd} @T0@ 50p 50p @H@ @P@)
 ven en_s 0 pulse(0 {vdd} @TE@ 50p 50p @W@ @P@)
 vsae sae_s 0 pulse(0 {vdd} @TS@ 50p 50p @WS@ @P@)
 vread read_s 0 dc {vdd}
 vtest test_s 0 dc 0
 xbacc pre_n acc_s vddb 0 sg13g2_buf_4
-xizr zrst acc_s vddb 0 sg13g2_inv_4
+xnzr zrst acc_s en_s vddb 0 sg13g2_nand2_2
 xbsae sae sae_s vddb 0 sg13g2_buf_2
 xnsel sel_n0 en_s read_s vddb 0 sg13g2_nand2_2
 xntsel tsel_n en_s test_s vddb 0 sg13g2_nand2_2

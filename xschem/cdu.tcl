@@ -57,7 +57,7 @@ foreach {s x} {P P N N R VPRE} {
         dev CX$s c "$x VSS" {w=$wcx l=$wcx} "1 pF VPRE hold capacitor"
     } else {
         dev MS$s p "$x SG$s VDD VDD" {w=$ws l=$ls} "W $ws L $ls: IB plus up to 80 uA of cell current"
-        dev CA$s c "VDD SG$s" {w=$wca l=$wca} "150 fF: shunt loop PM with cell current"
+        dev CA$s c "VDD SG$s" {w=$wca l=$wca} "80 fF: shunt loop PM with cell current, fast enough for the strobe"
     }
 }
 

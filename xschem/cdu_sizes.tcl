@@ -10,7 +10,7 @@ set wf 16u; set lf 0.15u
 set wib 14u; set wibr 12u; set wfr 16u
 set ws 16u; set ls 0.2u; set wcopy 8u
 set wdr 2u; set wsr 8u; set lsr 0.13u
-set wca 10u; set wcb 22u; set wcbr 26u; set wcx 26u
+set wca 7.3u; set wcb 22u; set wcbr 26u; set wcx 26u
 set wk 16u; set lk 0.5u
 set wnc 16u; set lnc 0.5u
 set wnm 8u; set lnm 0.5u
