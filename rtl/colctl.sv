@@ -49,18 +49,19 @@ module colctl (
         end
     end
 
-    // The delayed clock keeps every access input off until PRE_N has crossed
-    // 90 % on its 60 fF, and keeps precharge off until the access inputs have
-    // turned off. One delay cell is enough for both at every corner, and a
-    // longer chain would cut into the precharge time at ss_cold.
+    // The delayed clock keeps every access input off until PRE_N is high and
+    // keeps precharge off until the access inputs have turned off. A buffer
+    // is enough for both, since each access gate has one more stage than the
+    // precharge gate. A delay cell here held the mux and the Z reset 0.3 ns
+    // longer at ss_cold, which the strobe could not spare.
     logic clock_delayed;
-    (* keep *) sg13g2_dlygate4sd1_1 u_delay (.A(CLK), .X(clock_delayed));
+    (* keep *) sg13g2_buf_2 u_delay (.A(CLK), .X(clock_delayed));
 
     // Output gates and drivers are placed by hand because abc folds the
     // decode into slow OR4 gates on the clock path.
     logic precharge;
-    (* keep *) sg13g2_nor2_1 u_pre_gate (.A(CLK), .B(clock_delayed), .Y(precharge));
-    (* keep *) sg13g2_inv_4  u_pre_drv  (.A(precharge), .Y(PRE_N));
+    (* keep *) sg13g2_nor2_2 u_pre_gate (.A(CLK), .B(clock_delayed), .Y(precharge));
+    (* keep *) sg13g2_inv_8  u_pre_drv  (.A(precharge), .Y(PRE_N));
 
     logic [3:0] select_n, write_n;
     for (genvar i = 0; i < 4; i++) begin : g_column

@@ -201,11 +201,11 @@ set cycles {}
 foreach expect {1 1 1 1 0 0 0 0 1} {
     lappend cycles [dict create op read row [expr {$expect ? 0 : 1}] col 0 expect $expect]
 }
-set levels [dict create]
+set read_levels [dict create]
 for {set row 0} {$row < 16} {incr row} {
-    dict set levels $row [list [expr {$row == 0 ? 1 : ($row == 1 ? 0 : $row % 2)}] [expr {($row + 1) % 2}] [expr {$row % 2}] [expr {($row + 1) % 2}]]
+    dict set read_levels $row [list [expr {$row == 0 ? 1 : ($row == 1 ? 0 : $row % 2)}] [expr {($row + 1) % 2}] [expr {$row % 2}] [expr {($row + 1) % 2}]]
 }
-write_deck access [join [list [header access] [fixture] [wordline_drivers] [stimulus $cycles] [presets $levels] "
+write_deck access [join [list [header access] [fixture] [wordline_drivers] [stimulus $cycles] [presets $read_levels] "
 .tran 5p [stop_time $cycles]
 .control
 set wr_singlescale
@@ -249,8 +249,10 @@ foreach run {1 2} {
             "echo held r${run}_q_${row}_$col \$&q $expected"
     }
 }
+# ngspice caps its internal step at the print step, so the functional runs
+# print at 20 ps and leave the step to its error control
 write_deck checkerboard [join [list [header checkerboard] ".param inv=0" [fixture] [wordline_drivers] [stimulus $cycles] [presets $levels] "
-.tran 5p [stop_time $cycles]
+.tran 20p [stop_time $cycles]
 .control
 set wr_singlescale
 set wr_vecnames
@@ -266,8 +268,8 @@ for {set index 0} {$index < 12} {incr index} {
 }
 set from [ns [expr {$start + 4 * $period}]]
 set to [ns [expr {$start + 12 * $period}]]
-write_deck current [join [list [header current] [fixture] [wordline_drivers] [stimulus $cycles] [presets $levels] "
-.tran 5p [stop_time $cycles]
+write_deck current [join [list [header current] [fixture] [wordline_drivers] [stimulus $cycles] [presets $read_levels] "
+.tran 20p [stop_time $cycles]
 .control
 run
 meas tran idd_avg avg i(vdd) from=$from to=$to
