@@ -5,7 +5,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := benches/access.sp benches/checkerboard.sp benches/current.sp
 
-.PHONY: all netlists generated test test-tcl signoff read clean
+.PHONY: all netlists generated test test-tcl signoff read plots clean
 all: netlists logic generated
 
 include mk/logic.mk
@@ -49,6 +49,12 @@ signoff: all
 # a read at the typical corner
 read: all
 	signoff sim signoff/tinyreadpath.toml access --corner tt
+
+# the datasheet's read plot, from the run that make read leaves
+READ_RUN := build/signoff/tinyreadpath.sim.access/spec/access/tt_temp_0
+plots:
+	@test -s $(READ_RUN)/access.txt || { echo "no access run in $(READ_RUN): run make read first"; exit 1; }
+	gnuplot -e "data='$(READ_RUN)/access.txt'; out='doc/plots/read_tt.png'" doc/plots/read.gp
 
 clean:
 	rm -rf build

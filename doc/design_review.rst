@@ -130,7 +130,8 @@ A second reading of the plan found four more cases.
        line rises and the cell can flip.
      - blocks
      - colctl latches COL, WE, TM and DIN while CLK is high (transparent
-       while it is low), and the write drivers take the latched DIN.
+       while it is low), and the write drivers take the latched DIN. Setup
+       and hold times to rising CLK are not characterised yet.
      - checkerboard and access change every input 0.3 ns after the rising
        edge
    * - C2
@@ -138,15 +139,18 @@ A second reading of the plan found four more cases.
        flip point end 0.5 to 1.5 LSB low, always on one side.
      - blocks
      - HALF subtracts half an LSB, so the search ends at the rounded flip
-       point.
-     - trim; the trim_ctrl bench will sweep the flip point once it exists
+       point. The trim_ctrl bench must sweep the flip point across the range
+       and require the final code within half an LSB of it.
+     - trim (the search runs with HALF on); the trim_ctrl bench, not built
+       yet and listed in signoff/pending
    * - C3
      - The residual was gated at 1.2 V and 27 C only, while the code must
        hold over 1.08 to 1.32 V and 0 to 100 C.
      - blocks
      - The trim session keeps the code found at 1.2 V and 27 C and measures
        the flip point again at the four supply and temperature extremes;
-       offset_residual_ua is the largest magnitude.
+       offset_residual_ua is the largest magnitude. The temperature is set
+       before each rebuild of the circuit (doc/failures/trim_extreme_temperature.rst).
      - trim
    * - C4
      - Phase margin checked with the word line low only, while a read adds

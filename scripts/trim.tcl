@@ -213,10 +213,12 @@ proc trim::search_script {supply} {
     lappend lines "set center_found = \$&flip"
 
     # the fused code at the extremes, near the nominal flip point: a new
-    # transient each, mismatch kept
+    # transient each, mismatch kept. The temperature must be set before the
+    # reset; set after it, the flip points differed from fresh sessions at the
+    # same supply and temperature by up to 2.4 uA.
     foreach extreme $extremes {
         lassign $extreme supply temperature
-        lappend lines "alterparam vdd = $supply" "reset" "option temp = $temperature"
+        lappend lines "alterparam vdd = $supply" "option temp = $temperature" "reset"
         lappend lines "let supply = $supply" "let code = \$code_found"
         lappend lines {*}[apply_code] {*}[set_mode read]
         lappend lines "let tstop = [ns [expr {$start - $trim::period / 2}]]" "delete all" \

@@ -79,16 +79,16 @@ C {devices/lab_pin.sym} 980 600 0 0 {name=l42 lab=DOUTB}
 C {devices/lab_pin.sym} 1020 630 0 1 {name=l43 lab=DOUT}
 C {devices/lab_pin.sym} 1020 600 0 1 {name=l44 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=M11 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W 1.2u: DOUT fall through the stack, load on OUTM} 1560 530 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1520 570 0 1 {name=l45 lab=DOUT}
+T {W 1.2u: at the foot of the stack, so OUTM sees the same load in either latch state} 1560 530 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1520 570 0 1 {name=l45 lab=NSET}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l46 lab=OUTM}
-C {devices/lab_pin.sym} 1520 630 0 1 {name=l47 lab=NSET}
+C {devices/lab_pin.sym} 1520 630 0 1 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 1520 600 0 1 {name=l48 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M12 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {W 1.2u: series pair with M11} 60 830 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 870 0 1 {name=l49 lab=NSET}
+C {devices/lab_pin.sym} 20 870 0 1 {name=l49 lab=DOUT}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l50 lab=DOUTB}
-C {devices/lab_pin.sym} 20 930 0 1 {name=l51 lab=VSS}
+C {devices/lab_pin.sym} 20 930 0 1 {name=l51 lab=NSET}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l52 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 900 0 0 {name=M13 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {W 2.5u: mirror of M9} 560 830 0 0 0.2 0.2 {}
@@ -104,13 +104,13 @@ C {devices/lab_pin.sym} 1020 930 0 1 {name=l59 lab=DOUTB}
 C {devices/lab_pin.sym} 1020 900 0 1 {name=l60 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 900 0 0 {name=M15 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {W 1.2u: mirror of M11} 1560 830 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1520 870 0 1 {name=l61 lab=DOUTB}
+C {devices/lab_pin.sym} 1520 870 0 1 {name=l61 lab=NRESET}
 C {devices/lab_pin.sym} 1480 900 0 0 {name=l62 lab=OUTP}
-C {devices/lab_pin.sym} 1520 930 0 1 {name=l63 lab=NRESET}
+C {devices/lab_pin.sym} 1520 930 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 1520 900 0 1 {name=l64 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=M16 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {W 1.2u: mirror of M12} 60 1130 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 20 1170 0 1 {name=l65 lab=NRESET}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l65 lab=DOUTB}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l66 lab=DOUT}
-C {devices/lab_pin.sym} 20 1230 0 1 {name=l67 lab=VSS}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l67 lab=NRESET}
 C {devices/lab_pin.sym} 20 1200 0 1 {name=l68 lab=VSS}

@@ -1,0 +1,18 @@
+# Read waveforms of the access bench: gnuplot -e "data='access.txt'; out='read_tt.png'" read.gp
+set terminal pngcairo size 720,480 font ",9"
+set output out
+set multiplot layout 2,1 title "Reads of 0 and 1 at tt, 1.2 V, 0 C, schematic"
+set xrange [15:27]
+set grid
+set key outside right
+
+set ylabel "V"
+unset xlabel
+plot data using ($1*1e9):2 every ::1 with lines title "WL", \
+     data using ($1*1e9):5 every ::1 with lines title "DOUT"
+
+set xlabel "time (ns)"
+set ylabel "V"
+plot data using ($1*1e9):6 every ::1 with lines title "BL0", \
+     data using ($1*1e9):7 every ::1 with lines title "BLB0"
+unset multiplot
