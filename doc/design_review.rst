@@ -149,8 +149,9 @@ A second reading of the plan found four more cases.
      - blocks
      - The trim session keeps the code found at 1.2 V and 27 C and measures
        the flip point again at the four supply and temperature extremes;
-       offset_residual_ua is the largest magnitude. The temperature is set
-       before each rebuild of the circuit (doc/failures/trim_extreme_temperature.rst).
+       offset_residual_ua is the largest magnitude. Each extreme sets its
+       temperature after the reset that rebuilds the circuit
+       (doc/failures/trim_extreme_temperature.rst).
      - trim
    * - C4
      - Phase margin checked with the word line low only, while a read adds

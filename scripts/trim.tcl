@@ -12,8 +12,8 @@ namespace eval trim {
     variable range_ua 16.0
     variable steps_full 7
     # the extremes search near the nominal flip point
-    variable range_extreme_ua 4.0
-    variable steps_extreme 5
+    variable range_extreme_ua 8.0
+    variable steps_extreme 6
     # supply and temperature extremes of the residual, after the nominal point
     variable extremes {{1.08 0} {1.08 100} {1.32 0} {1.32 100}}
 }
@@ -213,12 +213,11 @@ proc trim::search_script {supply} {
     lappend lines "set center_found = \$&flip"
 
     # the fused code at the extremes, near the nominal flip point: a new
-    # transient each, mismatch kept. The temperature must be set before the
-    # reset; set after it, the flip points differed from fresh sessions at the
-    # same supply and temperature by up to 2.4 uA.
+    # transient each, mismatch kept. The temperature is set after the reset,
+    # which would restore the .temp of the header.
     foreach extreme $extremes {
         lassign $extreme supply temperature
-        lappend lines "alterparam vdd = $supply" "option temp = $temperature" "reset"
+        lappend lines "alterparam vdd = $supply" "reset" "option temp = $temperature"
         lappend lines "let supply = $supply" "let code = \$code_found"
         lappend lines {*}[apply_code] {*}[set_mode read]
         lappend lines "let tstop = [ns [expr {$start - $trim::period / 2}]]" "delete all" \

@@ -74,10 +74,24 @@ test search-known-offset {the deck finds the known flip points and code} -body {
     set result [trim::evaluate $text]
     close $channel
     cd $root
-    # the bisection resolves 32 uA in 128 steps, the extremes 8 uA in 32
+    # the bisection resolves 32 uA in 128 steps, the extremes 16 uA in 64
     list [expr {abs([dict get $result untrimmed] - 1.30) < 0.13}] \
         [expr {abs([dict get $result residual] - 0.05) < 0.13}] [dict get $result report code]
 } -result {1 1 5}
+
+test extremes-temperature-after-reset {each extreme sets its temperature after the reset that rebuilds it} -body {
+    set lines [split [trim::deck $root header.spice netlist.spice 1.2 "* no path"] "\n"]
+    set steps {}
+    foreach at [lsearch -all -glob $lines "alterparam vdd = *"] {
+        lappend steps [lrange $lines $at [expr {$at + 2}]]
+    }
+    set expected {}
+    foreach extreme $trim::extremes {
+        lassign $extreme supply temperature
+        lappend expected [list "alterparam vdd = $supply" reset "option temp = $temperature"]
+    }
+    expr {$steps eq $expected}
+} -result 1
 
 set failed $tcltest::numTests(Failed)
 cleanupTests

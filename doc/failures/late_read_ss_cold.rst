@@ -20,5 +20,13 @@ rising) and 0.39 ns (DOUT falling), against 0.45 and 0.61 ns before. The
 access bench now reads every value at ss_cold, with an access time of
 1.97 ns at 0 C and 1.98 ns at 100 C.
 
+This was not enough for the checkerboard. At ss_cold it still reads 75 of
+80 bits, because five reads of 0 latch 2.0 to 2.05 ns after the word line
+rises, just after it falls; reads of 1 take 1.86 to 1.93 ns. A second
+attempt moved the strobe 0.05 ns earlier and drove SAEI with an inv_4. The
+access time at ss_cold fell from 1.99 to 1.95 ns, but the checkerboard
+still read only 76 bits, so the attempt was not kept. The row stays open.
+
 Runs: access at ss_cold, 0 C and 100 C, schematic, before and after; the
-latch alone at ss_cold with 20 mV at a 0.6 V common mode.
+latch alone at ss_cold with 20 mV at a 0.6 V common mode; checkerboard at
+ss_cold for the final design and for the second attempt.

@@ -16,8 +16,8 @@ gate capacitor is 80 fF instead of 150 fF, which brings the current in
 sooner at a cost of some shunt-loop phase margin; ZRST releases with the
 mux input instead of with the precharge; and the DAC unit is 0.7 uA.
 
-The strobe delay in the plan was 0.9 ns after the word line, and the
-plan's budget assumed a 0.3 ns time constant from cell to Z. Neither holds
+The strobe delay in the architecture was 0.9 ns after the word line, and
+its budget assumed a 0.3 ns time constant from cell to Z. Neither holds
 for this first-cut CDU.
 
 Runs: sense core with column 0 and fixed bench currents of 11 +- 4 uA,

@@ -22,7 +22,7 @@ late_read_ss_cold.rst, when the total was 441 uA):
    * - colmux, dummy pair, columns
      - under 0.1 uA
 
-The plan budgeted 20 uA for each FVF input and 30 uA for the latch and
+The architecture budgeted 20 uA for each FVF input and 30 uA for the latch and
 colctl together. The inputs run at 35 uA each, because at 20 uA the input
 resistance and the shunt-loop phase margin were short, and each input
 current is copied twice more at half size into Z and ZB. colctl switches

@@ -1,22 +1,25 @@
-Residual at the extremes measured at the wrong temperature
-==========================================================
+Residual at the extremes depended on the search path
+====================================================
 
 Without mismatch, the trim bench at tt reported residuals of +2.0 uA at
 1.08 V and 0 C and -2.25 uA at 1.32 V and 100 C, while the nominal residual
-was -0.125 uA. That alone would have broken the 1.5 uA row. The same flip
-point measured in a fresh ngspice session, with .temp and the supply set in
-the header, came out at -0.16 uA at 1.08 V and 0 C with the same code (7),
-and in the trim session it depended on the order in which the extremes were
-visited rather than on the extreme itself.
+was -0.125 uA. The same flip point measured in a fresh ngspice session,
+with .temp and the supply set in the header, came out at -0.16 uA with the
+same code (7), and in the trim session it changed with the order in which
+the extremes were visited.
 
-Cause: the bench changed the supply with alterparam, rebuilt the circuit
-with reset, and set the temperature after the reset. The flip points then
-matched neither temperature.
+The cause was the latch memory of latch_memory.rst. Each flip point is a
+bisection, and a decision that leans toward the previous one by about 2 uA
+moves the result by that much depending on the path.
 
-Fix: the bench sets the temperature before the reset. The flip point at
-1.08 V and 0 C in the trim session is then -0.25 uA, against -0.16 uA in
-a fresh session.
+On the way, the bench was changed to set the temperature before the reset
+that rebuilds the circuit at each extreme. That was wrong: the reset
+restores the .temp of the header, and ngspice then reported every extreme at
+27 C. A single sg13_lv_nmos and a diode, rebuilt with alterparam and reset
+and then given option temp, draw the same current as in fresh sessions at
+0 C and 100 C, so the bench sets the temperature after the reset again, and
+a test of the deck text keeps that order.
 
-Runs: trim at tt without mismatch, schematic; the same deck with the
-extremes one axis at a time (supply alone, temperature alone); fresh
-sessions at 1.08 V and 0 C with codes 6 to 9 and HALF off.
+Runs: trim at tt without mismatch and with 40 samples, schematic; fresh
+sessions at 1.08 V and 0 C with codes 6 to 9 and HALF off; the one-device
+deck at 0 C and 100 C.
