@@ -1,8 +1,8 @@
 Residual offset after trim above 1.5 uA
 =======================================
 
-With the temperature and latch fixes in place, the 40-sample trim run at
-tt still leaves residuals of RESIDUAL_RANGE, against the specification's
+With the latch fix in place, the 40-sample trim run at tt still leaves
+residuals of 0.375 to 6.25 uA, 22 of 40 samples above the specification's
 1.5 uA. Two effects show in the flip points that the bench prints.
 
 The test-mode search cancels the offset seen through the dummy pair and the
@@ -16,10 +16,17 @@ loads) or from a common-mode dependence of the CDU offset, since the dummy
 stacks and the bench sources do not carry the same common-mode current.
 Neither has been separated yet.
 
-Far from mid-scale the DAC current follows the supply. Sample 10 needed
-code 1, and its flip point moved from -0.125 uA at 1.2 V to -3.25 uA at
-1.08 V, while samples near mid-scale moved by 0.25 uA or less.
+Far from mid-scale the DAC current follows the supply and temperature.
+Sample 10 needed code 1, and its flip point moved from -0.125 uA at 1.2 V
+and 27 C to -6.25 uA at 1.08 V and 0 C. Samples with codes 3 to 5 moved by
+up to 4.1 uA at an extreme, while those with codes 6 to 9 moved by 1.9 uA
+at most. The DAC units are long devices at 0.7 uA each. A likely cause is
+that they run near weak inversion, where the current follows the threshold
+and mismatch is large, but this has not been checked. Sample 9 has the
+same untrimmed offset and code as the run without mismatch, yet 1 uA more
+residual, which also points at the DAC.
 
 Status: open and listed in signoff/pending with the measured figure.
 
-Runs: trim at tt, 40 fixed-seed samples, schematic.
+Runs: trim at tt, 40 fixed-seed samples, schematic, in the CI run of
+commit 54d03d5; trim at tt without mismatch.

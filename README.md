@@ -41,9 +41,9 @@ Results
 -------
 
 Every figure below comes from the schematic (transistor netlists with
-estimated wire loads; nothing is extracted yet), from one `signoff run` of
-the design as committed in 2544d94 (later commits change documents only),
-at the five corners of the specification (tt, ss_cold, ff_hot,
+estimated wire loads; nothing is extracted yet), from the `signoff run` that
+.ci/run made on a clean clone of commit 54d03d5 (later commits change documents
+only), at the five corners of the specification (tt, ss_cold, ff_hot,
 sf_hot, fs_cold), with access also at 0 C and 100 C at each corner. The
 worst value is given with its corner.
 
@@ -57,7 +57,7 @@ worst value is given with its corner.
 | pm_other_loops (deg) | 50 to 180 | 52.1 at ff_hot | 52.1 to 55.1 | met |
 | startup (ns) | at most 1000 | 30.2 at sf_hot | 17.5 to 30.2 | met |
 | offset_untrimmed (uA) | reported | | -8.375 to 9.375 over 40 samples | reported |
-| offset_residual (uA) | at most 1.5 | 3.5 (sample 19) | 0.375 to 3.5, 17 of 40 above 1.5 | open |
+| offset_residual (uA) | at most 1.5 | 6.25 (sample 10, 1.08 V, 0 C) | 0.375 to 6.25, 22 of 40 above 1.5 | open |
 | function_tt (bits) | at least 80 | 80 at tt | | met |
 | checkerboard (bits) | at least 80 | 75 at ss_cold | 80 at the other four corners | open |
 | supply_current (uA) | at most 400 | 453.9 at tt | | open |
@@ -136,7 +136,23 @@ Layout of the repository
 CPU time
 --------
 
-CPU_TABLE
+The same run took 149 CPU-minutes (user and system time of the whole
+`signoff run`) and 32 minutes on 8 cores, against an aim of 70 CPU-minutes
+and 30 minutes. Each run is one ngspice thread, and its time below is the
+wall time of its run folder, with no more runs than cores.
+
+| Bench | Runs | CPU-minutes | Longest run (minutes) |
+|---|---|---|---|
+| access | 10 | 21.0 | 2.9 |
+| checkerboard | 5 | 59.7 | 21.3 (ss_cold) |
+| trim | 40 | 58.5 | 1.6 |
+| stability | 5 | 5.8 | 1.3 |
+| startup | 5 | 1.5 | 0.3 |
+| current | 1 | 1.4 | 1.4 |
+| rin | 5 | 1.2 | 0.3 |
+
+The checkerboard at ss_cold sets the wall time. The checkerboard and trim
+benches hold 80 % of the CPU time, and they are where the time must be cut.
 
 Known weaknesses
 ----------------
@@ -159,7 +175,7 @@ Each of these is open, and the run that showed it is named.
   stretch row counts.
 - The trim residual is open (doc/failures/trim_residual.rst): the read-mode
   and test-mode offsets differ by up to 2.5 uA for some samples, and far
-  from mid-scale the DAC current follows the supply.
+  from mid-scale the DAC current follows the supply and temperature.
 - Z - ZB keeps about 3.7 mV from the previous cycle at the strobe (about
   0.5 uA at the input), measured with alternating bench currents at tt
   (doc/failures/latch_memory.rst).
