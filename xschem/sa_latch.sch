@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=SAE}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=M1 l=0.13u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W 12u: gm at 0.6 V common mode, 20 mV in 0.45 ns at ss_cold} 560 -70 0 0 0.2 0.2 {}
+T {W 12u: gm at 0.6 V common mode, 20 mV in 0.3 to 0.4 ns at ss_cold} 560 -70 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 -30 0 1 {name=l5 lab=XP}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l6 lab=INP}
 C {devices/lab_pin.sym} 520 30 0 1 {name=l7 lab=TAIL}

@@ -22,4 +22,5 @@ The 3.7 mV that Z - ZB keeps from the previous cycle (about 0.5 uA at the
 input) is still there.
 
 Runs: trim bench deck at tt without mismatch, with alternating large and
-small bench currents; the latch alone at ss_cold for the delay.
+small bench currents; the latch alone at ss_cold for the delay; all on the
+schematic.

@@ -163,7 +163,7 @@ Each of these is open, and the run that showed it is named.
   (doc/failures/supply_current.rst). The FVF inputs run at 35 uA each and
   colctl switches about 0.36 pF a cycle.
 - At ss_cold a read of 0 latches 2.0 to 2.05 ns after the word line rises,
-  just after the word line falls, in the checkerboard run. Reads of 1 are
+  just after the word line falls, in the checkerboard run (schematic). Reads of 1 are
   about 0.1 ns faster, because DOUT falls through two stages of the
   set-reset latch. A strobe 0.05 ns earlier with a stronger strobe driver
   gained 0.04 ns and still missed four bits, so it was not kept.
@@ -171,13 +171,13 @@ Each of these is open, and the run that showed it is named.
   tt they sag to about 0.87 V and return to 0.90 V by the end of
   precharge, while the CDU clamps them near 0.95 V, so every read begins
   with a 50 to 60 mV step on the selected bitlines (doc/plots/read_tt.png,
-  from the access run at tt). This is most of the bitline swing that the
+  from the access run at tt, schematic). This is most of the bitline swing that the
   stretch row counts.
 - The trim residual is open (doc/failures/trim_residual.rst): the read-mode
   and test-mode offsets differ by up to 2.5 uA for some samples, and far
   from mid-scale the DAC current follows the supply and temperature.
 - Z - ZB keeps about 3.7 mV from the previous cycle at the strobe (about
-  0.5 uA at the input), measured with alternating bench currents at tt
+  0.5 uA at the input), measured with alternating bench currents at tt on the schematic
   (doc/failures/latch_memory.rst).
 - Two CDU devices leave saturation at ff_hot and sf_hot (stability bench,
   see the results).
