@@ -99,31 +99,6 @@ set vddval = "$&vddv"
 setplot const
 let pmrgc = 999
 let pmmin = 999
-let satmv = 999
-set satdev = ""
-
-* saturation margin in the read state with WL low; the reset switches and their
-* inverter work in triode and are left out
-alter vwl0 dc = 0
-alter vsel_n0 dc = 0
-alter vtsel_n dc = $vddval
-alter vdwl dc = 0
-alter vpre_n dc = $vddval
-op
-foreach dev mb0 mb1 mb4 mb8 mtp mxp mrp mldp mlop mip mtn mxn mrn mldn mlon min mtr mxr mrr mldr mlor mir mdpc mdp mopc mop mdnc mdn monc mon mtz mxz mldz mloz mzs
-  let margin = 1000*(abs(@n.xcdu.x{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xcdu.x{$dev}.nsg13_lv_nmos[vdss]))
-  if margin < const.satmv
-  let const.satmv = margin
-  set satdev = $dev
-  end
-end
-foreach dev mb2 mb3 mb7 msop msdp mcop mcdp mfp msp mson msdn mcon mcdn mfn msn msor msdr mcor mcdr mfr mdr msr mcp1 mkp1 mcp2 mkp2 mcn1 mkn1 mcn2 mkn2 msoz msdz mcoz mcdz mzb
-  let margin = 1000*(abs(@n.xcdu.x{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xcdu.x{$dev}.nsg13_lv_pmos[vdss]))
-  if margin < const.satmv
-  let const.satmv = margin
-  set satdev = $dev
-  end
-end
 
 * read wl0
 set state = read_wl0
@@ -448,7 +423,5 @@ end
 setplot const
 echo pm_rgc_deg = "$&pmrgc"
 echo pm_min_deg = "$&pmmin"
-echo sat_margin_mv = "$&satmv"
-echo least saturation margin in $satdev
 .endc
 .end

@@ -38,7 +38,7 @@ proc trim::sense_path {root} {
 
 proc trim::sense_instances {} {
     return {xrowload bl0 blb0 vdd vdd vdd 0 rowload
-xprecharge bl0 blb0 pre_n vpre vdd precharge
+xprecharge bl0 blb0 pre_n vpre vdd 0 precharge
 xwrite bl0 blb0 0 0 vdd 0 write_driver
 xcore bl0 vpre vpre vpre blb0 vpre vpre vpre sel_n0 vdd vdd vdd tsel_n dwl pre_n zrst sae
 + trim0 trim1 trim2 trim3 half dout vpre ibias vdd 0 sense_core}

@@ -10,10 +10,10 @@ xrowload2 BL2 BLB2 SL SLB VDD VSS rowload
 xrowload3 BL3 BLB3 SL SLB VDD VSS rowload
 
 * precharge and equalise
-xprecharge0 BL0 BLB0 PRE_N VPRE VDD precharge
-xprecharge1 BL1 BLB1 PRE_N VPRE VDD precharge
-xprecharge2 BL2 BLB2 PRE_N VPRE VDD precharge
-xprecharge3 BL3 BLB3 PRE_N VPRE VDD precharge
+xprecharge0 BL0 BLB0 PRE_N VPRE VDD VSS precharge
+xprecharge1 BL1 BLB1 PRE_N VPRE VDD VSS precharge
+xprecharge2 BL2 BLB2 PRE_N VPRE VDD VSS precharge
+xprecharge3 BL3 BLB3 PRE_N VPRE VDD VSS precharge
 
 * write drivers
 xwrite0 BL0 BLB0 WSEL0 DIN VDD VSS write_driver

@@ -22,8 +22,12 @@ dev MB2 p {VBP VBP VDD VDD} {w=$wpb l=$lpb ng=5} "W $wpb in 1u fingers like the 
 dev MB3 p {VBN VBP VDD VDD} {w=$wpb l=$lpb ng=5} "5 uA into VBN"
 dev MB4 n {VBN VBN VSS VSS} {w=$wbh l=$lb} "VBN diode at 5 uA for the DAC"
 dev RCL r {VDD VCLR} {w=$wrcl l=$lrcl} "L $lrcl: 25 kohm, VCL = VDD - 0.25 V at 10 uA"
+dev CCL c {VDD VCLR} {w=$wccl l=$wccl} "0.5 pF: holds VCL against the pair kick when the columns recharge"
 dev MB7 p {VCP VCP VCLR VDD} {w=$wcp l=$lcp} "W $wcp: cascode gate, sources sit at VCL"
 dev MB8 n {VCP IBIAS VSS VSS} {w=$wb l=$lb} "copy of IBIAS through RCL"
+dev MB9 p {VNC VBP VDD VDD} {w=$wpb l=$lpb ng=5} "5 uA into the cascode bias"
+dev MB10 n {VNC VNC VX VSS} {w=$wbnc l=$lnc} "W $wbnc: output cascode replica at a quarter of its current density"
+dev MB11 n {VX VNC VSS VSS} {w=0.5u l=$lbnx} "L $lbnx: in triode, VX above the mirror Vdsat at the largest cell current"
 
 # input cells and VPRE replica
 foreach {s x} {P P N N R VPRE} {
@@ -47,13 +51,13 @@ foreach {s x} {P P N N R VPRE} {
         dev MF$s p "A$s FG$s $x $x" {w=$wf l=$lf} "W $wf L $lf: follower, gm for Rin"
     }
     if {$s eq "R"} {
-        dev MI$s n "A$s IBIAS VSS VSS" {w=$wibr l=$lb} "IB 30 uA, sets the VPRE recharge limit"
+        dev MI$s n "A$s IBIAS VSS VSS" {w=$wibr l=$lb ng=3} "IB 45 uA: VPRE settles within 3 mV at ss_cold"
     } else {
         dev MI$s n "A$s IBIAS VSS VSS" {w=$wib l=$lb} "IB 35 uA, long for offset"
     }
     if {$s eq "R"} {
-        dev MD$s p "A$s A$s VDD VDD" {w=$wdr l=$lsr} "W $wdr: low impedance at AR, keeps the AR pole high"
-        dev MS$s p "$x SG$s VDD VDD" {w=$wsr l=$lsr ng=4} "W $wsr: 4x MDR, sources up to 120 uA of recharge"
+        dev MD$s p "A$s A$s VDD VDD" {w=$wdr l=$lsr} "W $wdr: clamps AR, small gate load keeps the AR pole high"
+        dev MS$s p "$x SG$s VDD VDD" {w=$wsr l=$lsr ng=6} "W $wsr: 24x MDR, about 1 mA to recharge the columns"
         dev CX$s c "$x VSS" {w=$wcx l=$wcx} "1 pF VPRE hold capacitor"
     } else {
         dev MS$s p "$x SG$s VDD VDD" {w=$ws l=$ls} "W $ws L $ls: IB plus up to 80 uA of cell current"
@@ -70,16 +74,12 @@ dev MCN1 p {CN1 SGN VDD VDD} {w=$wcopy l=$ls} "W $wcopy: half of MSN, halves the
 dev MKN1 p {Z VCP CN1 VDD} {w=$wk l=$lk} "sources IB + In into Z"
 dev MCN2 p {CN2 SGN VDD VDD} {w=$wcopy l=$ls} "W $wcopy: half of MSN, halves the copy current"
 dev MKN2 p {DAN VCP CN2 VDD} {w=$wk l=$lk} "cascode"
-dev RNP r {DAP DNP} {w=0.5u l=$lrn} "L $lrn: 8 kohm, cascode gate follows the mirror current"
-dev MDPC n {DNP DAP NP1 VSS} {w=$wnc l=$lnc} "diode-side cascode"
-dev MDP n {NP1 DNP VSS VSS} {w=$wnm l=$lnm} "W $wnm L $lnm: long NMOS mirror"
-dev MOPC n {Z DAP OP1 VSS} {w=$wnc l=$lnc} "sinks IB + Ip from Z"
-dev MOP n {OP1 DNP VSS VSS} {w=$wnm l=$lnm} "NMOS mirror output"
-dev RNN r {DAN DNN} {w=0.5u l=$lrn} "self-biased cascode"
-dev MDNC n {DNN DAN NN1 VSS} {w=$wnc l=$lnc} "diode-side cascode"
-dev MDN n {NN1 DNN VSS VSS} {w=$wnm l=$lnm} "NMOS mirror"
-dev MONC n {ZB DAN ON1 VSS} {w=$wnc l=$lnc} "sinks IB + In from ZB"
-dev MON n {ON1 DNN VSS VSS} {w=$wnm l=$lnm} "NMOS mirror output"
+dev MDP n {DAP DAP VSS VSS} {w=$wnm l=$lnm} "W $wnm L $lnm: mirror diode, no resistor in the path"
+dev MOPC n {Z VNC OP1 VSS} {w=$wnc l=$lnc} "output cascode, sinks IB + Ip from Z"
+dev MOP n {OP1 DAP VSS VSS} {w=$wnm l=$lnm} "NMOS mirror output"
+dev MDN n {DAN DAN VSS VSS} {w=$wnm l=$lnm} "mirror diode"
+dev MONC n {ZB VNC ON1 VSS} {w=$wnc l=$lnc} "output cascode, sinks IB + In from ZB"
+dev MON n {ON1 DAN VSS VSS} {w=$wnm l=$lnm} "NMOS mirror output"
 
 # Z reset
 dev MZI1 p {ZRSTB ZRST VDD VDD} {w=1u l=0.13u} "ZRST inverter"

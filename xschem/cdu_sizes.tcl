@@ -7,16 +7,17 @@ set wsrcb 10u; set lsrcb 4u; set wsrc 5u
 set wfc 4u; set lfc 0.5u
 set wld 4u; set lld 4u
 set wf 16u; set lf 0.15u
-set wib 14u; set wibr 12u; set wfr 16u
+set wib 14u; set wibr 18u; set wfr 16u
 set ws 16u; set ls 0.2u; set wcopy 8u
-set wdr 2u; set wsr 8u; set lsr 0.13u
+set wdr 0.5u; set wsr 12u; set lsr 0.13u
 set wca 7.3u; set wcb 22u; set wcbr 26u; set wcx 26u
 set wk 16u; set lk 0.5u
 set wnc 16u; set lnc 0.5u
 set wnm 8u; set lnm 0.5u
-set lrn 15.4u
+set wbnc 4u; set lbnx 2u
 set wsw 1u; set weq 4u
 set wrz 0.5u; set lrzt 40u; set lrzb 49u
 set wpz 4u; set lpz 2u
 set wzb 10u; set wzs 4u; set lzs 0.5u
 set wccz 20u; set wclz 10u
+set wccl 18u
