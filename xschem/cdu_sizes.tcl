@@ -1,9 +1,9 @@
 set wb 4u; set lb 2u; set wbh 2u
 set wpb 5u; set lpb 2u
-set wrcl 0.5u; set lrcl 48u
-set wcp 4u; set lcp 0.5u
-set wtail 2.4u; set wpair 8u; set lpair 2u
-set wsrcb 10u; set lsrcb 4u; set wsrc 5u
+set wrcl 0.5u; set lrcl 96u
+set wcp 2u; set lcp 0.5u
+set wtail 1.6u; set wpair 8u; set lpair 2u
+set wsrcb 7u; set lsrcb 4u; set wsrc 3.5u
 set wfc 4u; set lfc 0.5u
 set wld 4u; set lld 4u
 set wf 16u; set lf 0.15u
@@ -18,6 +18,6 @@ set wbnc 4u; set lbnx 2u
 set wsw 1u; set weq 4u
 set wrz 0.5u; set lrzt 40u; set lrzb 49u
 set wpz 4u; set lpz 2u
-set wzb 10u; set wzs 4u; set lzs 0.5u
+set wzb 4u; set wzs 4u; set lzs 0.5u
 set wccz 20u; set wclz 10u
 set wccl 18u
