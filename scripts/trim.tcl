@@ -6,6 +6,8 @@ namespace eval trim {
     # mux and strobe after the cycle start, as colctl and the access bench place them
     variable enable_delay 0.45e-9
     variable strobe_delay 1.5e-9
+    # the word line crosses VDD/2 this long after the cycle start
+    variable word_delay 0.1e-9
     # bench current on each of BL0/BLB0: half a cell's read current
     variable common_ua 11.0
     # bisection range of the differential current and its steps
@@ -49,6 +51,7 @@ proc trim::deck {root header netlist supply {path {}}} {
     variable start
     variable enable_delay
     variable strobe_delay
+    variable word_delay
     variable common_ua
     if {$path eq {}} {
         set path [sense_path $root]
@@ -64,19 +67,26 @@ proc trim::deck {root header netlist supply {path {}}} {
     set enable [ns [expr {$start + $enable_delay}]]
     set strobe [ns [expr {$start + $strobe_delay}]]
     set strobe_width [ns [expr {$period / 2 - $strobe_delay}]]
+    set word [ns [expr {$start + $word_delay}]]
+    set word_width [ns [expr {$period / 2 - $word_delay}]]
     lappend lines [string map [list @P@ [ns $period] @H@ $high @W@ $width @T0@ $first @TE@ $enable \
-        @TS@ $strobe @WS@ $strobe_width @ICM@ ${common_ua}u] {
+        @TS@ $strobe @WS@ $strobe_width @TW@ $word @WW@ $word_width @ICM@ ${common_ua}u] {
 * supplies and bias
 vdd vdd 0 {vdd}
 vbench vddb 0 {vdd}
 iibias vddb ibias {ibias}
 
-* bench currents, changed only while Z is held
-ibl bl0 0 dc @ICM@
-iblb blb0 0 dc @ICM@
+* bench currents, changed only while Z is held. They flow while the word
+* line is high, as a cell's read current does, and never during precharge.
+vibl ibl_set 0 dc @ICM@
+viblb iblb_set 0 dc @ICM@
+vword word 0 pulse(0 1 @TW@ 50p 50p @WW@ @P@)
+bbl bl0 0 i = v(ibl_set) * v(word)
+bblb blb0 0 i = v(iblb_set) * v(word)
 
 * phase timing: precharge releases at each cycle start, the mux input and Z
-* reset later, the strobe at the fixed delay; all through kit cells
+* reset later, the strobe at the fixed delay; all through kit cells. DWL
+* rises with the cycle start, as colctl drives it.
 vacc acc_s 0 pulse(0 {vdd} @T0@ 50p 50p @H@ @P@)
 ven en_s 0 pulse(0 {vdd} @TE@ 50p 50p @W@ @P@)
 vsae sae_s 0 pulse(0 {vdd} @TS@ 50p 50p @WS@ @P@)
@@ -87,7 +97,7 @@ xnzr zrst acc_s en_s vddb 0 sg13g2_nand2_2
 xbsae sae sae_s vddb 0 sg13g2_buf_2
 xnsel sel_n0 en_s read_s vddb 0 sg13g2_nand2_2
 xntsel tsel_n en_s test_s vddb 0 sg13g2_nand2_2
-xadwl dwl en_s test_s vddb 0 sg13g2_and2_2
+xadwl dwl acc_s test_s vddb 0 sg13g2_and2_2
 xload dout vddb 0 tb_load
 
 * trim code and HALF through kit buffers
@@ -162,7 +172,7 @@ proc trim::bisection {label {center 0} {range {}} {steps {}}} {
         lappend lines "let middle = (low + high) / 2" \
             "let ibl_value = ($common_ua + middle / 2) * 1e-6" \
             "let iblb_value = ($common_ua - middle / 2) * 1e-6" \
-            "alter ibl dc = \$&ibl_value" "alter iblb dc = \$&iblb_value"
+            "alter vibl dc = \$&ibl_value" "alter viblb dc = \$&iblb_value"
         lappend lines {*}[next_cycle]
 
         # DOUT high: Z stayed above ZB, so the flip point lies above
@@ -178,7 +188,7 @@ proc trim::bisection {label {center 0} {range {}} {steps {}}} {
 proc trim::search {} {
     variable common_ua
     set lines [set_mode test]
-    lappend lines "alter ibl dc = ${common_ua}u" "alter iblb dc = ${common_ua}u" \
+    lappend lines "alter vibl dc = ${common_ua}u" "alter viblb dc = ${common_ua}u" \
         "alter vhalf dc = \$&supply" "let code = 0"
     for {set bit 3} {$bit >= 0} {incr bit -1} {
         set weight [expr {1 << $bit}]
@@ -285,5 +295,6 @@ proc trim::evaluate {log} {
     dict for {label value} $flips {
         dict set report "flip_$label" [format %.4f $value]
     }
-    return [dict create untrimmed [dict get $flips untrimmed] residual [expr {abs($residual)}] report $report]
+    return [dict create untrimmed [dict get $flips untrimmed] nominal [dict get $flips nominal] \
+        residual [expr {abs($residual)}] report $report]
 }

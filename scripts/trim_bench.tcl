@@ -39,6 +39,7 @@ if {[catch {
     }
     puts [format "offset_untrimmed_ua = %.4f" [dict get $result untrimmed]]
     puts [format "offset_residual_ua = %.4f" [dict get $result residual]]
+    puts [format "offset_nominal_ua = %.4f" [dict get $result nominal]]
 } message]} {
     puts stderr "trim bench: $message"
     exit 1

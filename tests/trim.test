@@ -20,8 +20,12 @@ set good [dict create untrimmed 1.3 nominal 0.05 v1.08_t0 -0.4 v1.08_t100 0.2 v1
 test evaluate-known {untrimmed is the mid-scale flip point, residual the worst magnitude} -body {
     set result [trim::evaluate [log_with $good]]
     list [format %.3f [dict get $result untrimmed]] [format %.3f [dict get $result residual]] \
-        [dict get $result report code]
-} -result {1.300 0.400 5}
+        [format %.3f [dict get $result nominal]] [dict get $result report code]
+} -result {1.300 0.400 0.050 5}
+
+test evaluate-nominal-sign {the nominal residual keeps its sign} -body {
+    dict get [trim::evaluate [log_with [dict replace $good nominal -0.3]]] nominal
+} -result -0.3
 
 test evaluate-worst-order {the worst residual is found first or last} -body {
     set first [dict replace $good nominal 0.9]

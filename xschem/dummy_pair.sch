@@ -11,27 +11,27 @@ C {devices/ipin.sym} -400 -280 0 0 {name=p4 lab=PRE_N}
 C {devices/iopin.sym} 1200 -240 0 0 {name=p5 lab=VPRE}
 C {devices/iopin.sym} 1200 -200 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} 1200 -160 0 0 {name=p7 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=M1 l=5.6u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W 0.8u L 5.6u: half the cell current at tt, 11.3 uA} 240 -296 0 0 0.2 0.2 {}
-T {4.5 um2 each, sigma dI about 0.06 uA} 240 -278 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -200 0 0 {name=M1 l=2.8u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W 0.8u L 2.8u: DWL edge charge matches a word-line start at tt} 240 -296 0 0 0.2 0.2 {}
+T {sigma dI of the pair about 0.08 uA with M2} 240 -278 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 -230 0 0 {name=l1 lab=DBL}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l2 lab=DWL}
 C {devices/lab_pin.sym} 220 -170 0 0 {name=l3 lab=MID}
 C {devices/lab_pin.sym} 220 -200 0 0 {name=l4 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 -200 0 0 {name=M2 l=5.6u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W 0.8u L 5.6u: as M1} 560 -278 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 -200 0 0 {name=M2 l=8.3u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W 0.8u L 8.3u: 11.3 uA with M1, half a cell current} 560 -278 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 540 -230 0 0 {name=l5 lab=MID}
 C {devices/lab_pin.sym} 500 -200 0 0 {name=l6 lab=VDD}
 C {devices/lab_pin.sym} 540 -170 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 540 -200 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 -200 0 0 {name=M3 l=5.6u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W 0.8u L 5.6u: as M1} 880 -278 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -200 0 0 {name=M3 l=2.8u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W 0.8u L 2.8u: as M1} 880 -278 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 860 -230 0 0 {name=l9 lab=DBLB}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l10 lab=DWL}
 C {devices/lab_pin.sym} 860 -170 0 0 {name=l11 lab=MIDB}
 C {devices/lab_pin.sym} 860 -200 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -200 0 0 {name=M4 l=5.6u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W 0.8u L 5.6u: as M1} 1200 -278 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1160 -200 0 0 {name=M4 l=8.3u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W 0.8u L 8.3u: as M2} 1200 -278 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1180 -230 0 0 {name=l13 lab=MIDB}
 C {devices/lab_pin.sym} 1140 -200 0 0 {name=l14 lab=VDD}
 C {devices/lab_pin.sym} 1180 -170 0 0 {name=l15 lab=VSS}
