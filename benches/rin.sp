@@ -64,7 +64,7 @@ vsn dlb n 0
 ip 0 dl dc 0 ac 0
 in 0 dlb dc 0 ac 0
 xcdu p n z zb vpre vzref ibias zrst vbn vbp vdd 0 bo_p bo_p bo_n bo_n a_p a_p a_n a_n bo_r bo_r a_r a_r bo_z bo_z cdu
-xdac z zb vzref trim0 trim1 trim2 trim3 half vbn vbp vdd 0 trim_dac
+xdac z zb trim0 trim1 trim2 trim3 half vbn vbp vdd 0 trim_dac
 
 * Row 0 holds Q = 0, so its read draws the cell current from BL0 into P. The operating point
 * leaves a symmetric cell at its metastable point, so 200 kohm pulls each Q low and QB high.

@@ -59,7 +59,7 @@ xwz z 0 cparasitic c=15f
 xwzb zb 0 cparasitic c=15f
 
 * sense core leaves under test
-xdac z zb vzref trim0 trim1 trim2 trim3 half vbn vbp vdd 0 trim_dac
+xdac z zb trim0 trim1 trim2 trim3 half vbn vbp vdd 0 trim_dac
 
 * Row 0 holds Q = 0, so its read draws the cell current from BL0 into P. The operating point
 * leaves a symmetric cell at its metastable point, so 200 kohm pulls each Q low and QB high.

@@ -12,7 +12,7 @@ xdload DBL DBLB VDD VDD VDD VSS rowload
 
 xcdu DL DLB Z ZB VPRE VZREF IBIAS ZRST VBN VBP VDD VSS
 + GP GP GN GN AP AP AN AN GR GR AR AR GZ GZ cdu
-xtrim Z ZB VZREF TRIM0 TRIM1 TRIM2 TRIM3 HALF VBN VBP VDD VSS trim_dac
+xtrim Z ZB TRIM0 TRIM1 TRIM2 TRIM3 HALF VBN VBP VDD VSS trim_dac
 xlatch Z ZB SAE DOUT DOUTB VDD VSS sa_latch
 
 * wire loads: mux to CDU about 60 um, CDU to latch about 30 um of Metal2
