@@ -10,12 +10,18 @@ namespace eval trim {
     variable word_delay 0.1e-9
     # bench current on each of BL0/BLB0: half a cell's read current
     variable common_ua 11.0
-    # bisection range of the differential current and its steps
+    # Each flip point is bisected in a narrow window around its predicted
+    # value, and again over a wide range only when it lands on the window's edge.
+    variable window_ua 2.0
+    variable steps_window 4
     variable range_ua 16.0
     variable steps_full 7
-    # the extremes search near the nominal flip point
     variable range_extreme_ua 8.0
     variable steps_extreme 6
+    # input-referred DAC step, which predicts the untrimmed point from the code
+    variable step_ua 0.67
+    # largest time step of the transient
+    variable max_step 25p
     # supply and temperature extremes of the residual, after the nominal point
     variable extremes {{1.08 0} {1.08 100} {1.32 0} {1.32 100}}
 }
@@ -53,6 +59,7 @@ proc trim::deck {root header netlist supply {path {}}} {
     variable strobe_delay
     variable word_delay
     variable common_ua
+    variable max_step
     if {$path eq {}} {
         set path [sense_path $root]
     }
@@ -117,7 +124,7 @@ xinv y a vddb vss sg13g2_inv_1
 xwire a vss cparasitic c=10f
 .ends
 }]
-    lappend lines ".tran 10p 2u" ".control" "set num_threads=1"
+    lappend lines ".tran 10p 2u 0 $max_step" ".control" "set num_threads=1"
     lappend lines {*}[search_script $supply]
     lappend lines ".endc" ".end"
     return [join $lines "\n"]
@@ -160,14 +167,36 @@ proc trim::next_cycle {} {
 proc trim::bisection {label {center 0} {range {}} {steps {}}} {
     variable range_ua
     variable steps_full
-    variable common_ua
     if {$range eq {}} {
         set range $range_ua
     }
     if {$steps eq {}} {
         set steps $steps_full
     }
-    set lines [list "let center = $center" "let low = center - $range" "let high = center + $range"]
+    set lines [list "let center = $center"]
+    lappend lines {*}[bisection_steps $range $steps]
+    lappend lines "echo \"flip $label \$&flip \$&low \$&high \$&center $range\""
+    return $lines
+}
+
+# Bisection in the window, then over the wide range if the window's edge
+# held the flip point. Only the last one is printed, so the log reader
+# applies its edge check to the range that was used.
+proc trim::window {label center wide_range wide_steps} {
+    variable window_ua
+    variable steps_window
+    set lines [list "let center = $center"]
+    lappend lines {*}[bisection_steps $window_ua $steps_window]
+    lappend lines "let edge = abs(flip - center) gt ($window_ua - abs(high - low))" "if edge"
+    lappend lines {*}[bisection_steps $wide_range $wide_steps]
+    lappend lines "echo \"flip $label \$&flip \$&low \$&high \$&center $wide_range\"" "else" \
+        "echo \"flip $label \$&flip \$&low \$&high \$&center $window_ua\"" "end"
+    return $lines
+}
+
+proc trim::bisection_steps {range steps} {
+    variable common_ua
+    set lines [list "let low = center - $range" "let high = center + $range"]
     for {set step 0} {$step < $steps} {incr step} {
         lappend lines "let middle = (low + high) / 2" \
             "let ibl_value = ($common_ua + middle / 2) * 1e-6" \
@@ -178,8 +207,7 @@ proc trim::bisection {label {center 0} {range {}} {steps {}}} {
         # DOUT high: Z stayed above ZB, so the flip point lies above
         lappend lines "if decision" "let low = middle" "else" "let high = middle" "end"
     }
-    lappend lines "let flip = (low + high) / 2" \
-        "echo \"flip $label \$&flip \$&low \$&high \$&center $range\""
+    lappend lines "let flip = (low + high) / 2"
     return $lines
 }
 
@@ -204,23 +232,25 @@ proc trim::search {} {
 proc trim::search_script {supply} {
     variable start
     variable extremes
+    variable range_ua
+    variable steps_full
     variable range_extreme_ua
     variable steps_extreme
+    variable step_ua
     set lines [list "let supply = $supply" "let tstop = [ns [expr {$start - $trim::period / 2}]]" \
         "stop when time > \$&tstop" "run"]
-
-    # untrimmed: code 8 with HALF set is the DAC's mid-scale
-    lappend lines {*}[set_mode read]
-    lappend lines {*}[set_code 8 1]
-    lappend lines {*}[bisection untrimmed]
 
     lappend lines {*}[search]
 
     # residual at the found code, HALF off, in read mode
     lappend lines {*}[set_mode read] "alter vhalf dc = 0"
     lappend lines {*}[apply_code]
-    lappend lines {*}[bisection nominal]
-    lappend lines "set center_found = \$&flip"
+    lappend lines {*}[window nominal 0 $range_ua $steps_full]
+    lappend lines "set center_found = \$&flip" "let predicted = flip - (code - 7.5) * $step_ua"
+
+    # untrimmed: code 8 with HALF set is the DAC's mid-scale
+    lappend lines {*}[set_code 8 1]
+    lappend lines {*}[window untrimmed predicted $range_ua $steps_full]
 
     # the fused code at the extremes, near the nominal flip point: a new
     # transient each, mismatch kept. The temperature is set after the reset,
@@ -232,7 +262,7 @@ proc trim::search_script {supply} {
         lappend lines {*}[apply_code] {*}[set_mode read]
         lappend lines "let tstop = [ns [expr {$start - $trim::period / 2}]]" "delete all" \
             "stop when time > \$&tstop" "run"
-        lappend lines {*}[bisection "v${supply}_t$temperature" "\$center_found" $range_extreme_ua $steps_extreme]
+        lappend lines {*}[window "v${supply}_t$temperature" "\$center_found" $range_extreme_ua $steps_extreme]
     }
     return $lines
 }

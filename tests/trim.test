@@ -51,8 +51,9 @@ test evaluate-range-edge {a flip point at the range edge fails} -body {
 
 # The search against a behavioural path with a known offset of 1.3 uA and
 # a DAC step worth 0.5 uA: code 5 leaves 1.3 + 0.5 x (5 - 7.5) = 0.05 uA.
-test search-known-offset {the deck finds the known flip points and code} -body {
-    set directory [makeDirectory trimrun]
+proc run_path {name} {
+    global root cases env
+    set directory [makeDirectory $name]
     set header [file join $directory header.spice]
     set channel [open $header w]
     puts $channel ".lib $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt"
@@ -75,13 +76,58 @@ test search-known-offset {the deck finds the known flip points and code} -body {
     exec ngspice -b $deck > trim.log 2>@1
     set channel [open trim.log]
     set text [read $channel]
-    set result [trim::evaluate $text]
     close $channel
     cd $root
-    # the bisection resolves 32 uA in 128 steps, the extremes 16 uA in 64
+    return $text
+}
+
+proc flip_range {text label} {
+    foreach line [split $text "\n"] {
+        if {[lindex $line 0] eq "flip" && [lindex $line 1] eq $label} {
+            return [lindex $line 6]
+        }
+    }
+    return none
+}
+
+# Each window resolves 4 uA in 16 steps, so a flip point is known to 0.13 uA.
+test search-known-offset {the deck finds the known flip points and code in narrow windows} -body {
+    set text [run_path trimrun]
+    set result [trim::evaluate $text]
     list [expr {abs([dict get $result untrimmed] - 1.30) < 0.13}] \
-        [expr {abs([dict get $result residual] - 0.05) < 0.13}] [dict get $result report code]
-} -result {1 1 5}
+        [expr {abs([dict get $result residual] - 0.05) < 0.13}] [dict get $result report code] \
+        [flip_range $text untrimmed] [flip_range $text nominal]
+} -result {1 1 5 2.0 2.0}
+
+# A DAC step assumed four times too large predicts the untrimmed point at
+# 0.05 + 2.5 x 2.68 = 6.75 uA, so its window misses 1.3 uA and the wide
+# bisection must find it.
+test search-wide-retry {a flip point outside its window is found over the wide range} -body {
+    set saved $trim::step_ua
+    set trim::step_ua 2.68
+    set text [run_path trimwide]
+    set trim::step_ua $saved
+    set result [trim::evaluate $text]
+    list [expr {abs([dict get $result untrimmed] - 1.30) < 0.26}] [flip_range $text untrimmed] \
+        [flip_range $text nominal]
+} -result {1 16.0 2.0}
+
+test evaluate-window-known {a narrow window off zero gives its flip point} -body {
+    set text "code 7\nflip untrimmed 0.35 0.3 0.4 0.29 2.0\nflip nominal 0.1 0.05 0.15 0 2.0"
+    foreach label {v1.08_t0 v1.08_t100 v1.32_t0 v1.32_t100} value {0.2 -0.6 0.3 0.15} {
+        append text "\nflip $label $value [expr {$value - 0.125}] [expr {$value + 0.125}] 0.1 2.0"
+    }
+    set result [trim::evaluate $text]
+    list [dict get $result untrimmed] [dict get $result residual] [dict get $result nominal]
+} -result {0.35 0.6 0.1}
+
+test evaluate-window-edge {a flip point at the edge of a narrow window fails} -body {
+    trim::evaluate "[log_with $good]\nflip v1.32_t0 2.0 1.875 2.125 0.1 2.0"
+} -returnCodes error -match glob -result {*v1.32_t0 lies at the edge of its range, 0.1 +- 2.0 uA}
+
+test evaluate-window-garbled {a flip line without its range fails} -body {
+    trim::evaluate "[log_with $good]\nflip nominal 0.1 0.05 0.15 0"
+} -returnCodes error -match glob -result {garbled flip line*}
 
 test extremes-temperature-after-reset {each extreme sets its temperature after the reset that rebuilds it} -body {
     set lines [split [trim::deck $root header.spice netlist.spice 1.2 "* no path"] "\n"]
