@@ -8,9 +8,9 @@ near 0.95 V with flipped voltage followers (FVF) whose loop is improved by a
 regulated cascode (RGC), takes the cell's read current instead, and integrates
 the difference of the two bitline currents with opposite signs on a pair of
 high-impedance nodes Z and ZB. A StrongARM latch compares Z with ZB at one
-fixed strobe delay after the clock edge. A 4-bit current DAC at Z cancels the
-offset of the CDU and the latch, with a code found in test mode and blown into
-fuses.
+fixed strobe delay after the clock edge. A differential 4-bit current DAC,
+whose units are steered between Z and ZB, cancels the offset of the CDU and
+the latch, with a code found in test mode and blown into fuses.
 
 This first cut holds one column group at transistor level: four columns of
 sixteen 6T cells, with the other 112 rows of each bitline lumped into a load
@@ -42,8 +42,8 @@ Results
 
 Every figure below comes from the schematic (transistor netlists with
 estimated wire loads; nothing is extracted yet), from the `signoff run` that
-.ci/run made on a clean clone of commit 54d03d5 (later commits change documents
-only), at the five corners of the specification (tt, ss_cold, ff_hot,
+.ci/run made on a clean clone of commit 54d03d5 (the commits up to 79cf769
+change documents only), at the five corners of the specification (tt, ss_cold, ff_hot,
 sf_hot, fs_cold), with access also at 0 C and 100 C at each corner. The
 worst value is given with its corner.
 
@@ -56,12 +56,18 @@ worst value is given with its corner.
 | pm_rgc (deg) | 50 to 180 | 70.1 at ff_hot | 70.1 to 73.9 | met |
 | pm_other_loops (deg) | 50 to 180 | 52.1 at ff_hot | 52.1 to 55.1 | met |
 | startup (ns) | at most 1000 | 30.2 at sf_hot | 17.5 to 30.2 | met |
-| offset_untrimmed (uA) | reported | | -8.375 to 9.375 over 40 samples | reported |
-| offset_residual (uA) | at most 1.5 | 6.25 (sample 10, 1.08 V, 0 C) | 0.375 to 6.25, 22 of 40 above 1.5 | open |
+| offset_untrimmed (uA) | reported | | -9.025 to 9.025 over 40 samples (sigma 3.8) | reported |
+| offset_residual (uA) | at most 1.5 | 4.5 (sample 10, 1.08 V, 0 C) | 0.375 to 4.5, 5 of 40 above 1.5 | open |
 | function_tt (bits) | at least 80 | 80 at tt | | met |
 | checkerboard (bits) | at least 80 | 75 at ss_cold | 80 at the other four corners | open |
 | supply_current (uA) | at most 400 | 453.9 at tt | | open |
 | model_agreement, logic and flow rows | | | | not built yet |
+
+The two offset rows come from a later run, `signoff sim` of the trim bench
+at tt with 40 samples on commit ec45210 (schematic), after the trim fixes of
+doc/failures/trim_mode_difference.rst and the differential DAC. The nominal
+residual of the 38 samples inside the DAC range has a mean of +0.02 uA and
+a sigma of 0.40 uA.
 
 The open rows and the parts not built yet are listed in signoff/pending,
 each with its reason. The stability bench also prints the least saturation
@@ -145,14 +151,16 @@ wall time of its run folder, with no more runs than cores.
 |---|---|---|---|
 | access | 10 | 21.0 | 2.9 |
 | checkerboard | 5 | 59.7 | 21.3 (ss_cold) |
-| trim | 40 | 58.5 | 1.6 |
+| trim | 40 | 28.1 | 1.0 |
 | stability | 5 | 5.8 | 1.3 |
 | startup | 5 | 1.5 | 0.3 |
 | current | 1 | 1.4 | 1.4 |
 | rin | 5 | 1.2 | 0.3 |
 
-The checkerboard at ss_cold sets the wall time. The checkerboard and trim
-benches hold 80 % of the CPU time, and they are where the time must be cut.
+The checkerboard at ss_cold sets the wall time. The trim row is from the
+later 40-sample run named under the results (0.70 CPU-minutes a sample),
+after its bisections were narrowed to windows around each predicted flip
+point; the others are from the CI run.
 
 Known weaknesses
 ----------------
@@ -173,9 +181,12 @@ Each of these is open, and the run that showed it is named.
   with a 50 to 60 mV step on the selected bitlines (doc/plots/read_tt.png,
   from the access run at tt, schematic). This is most of the bitline swing that the
   stretch row counts.
-- The trim residual is open (doc/failures/trim_residual.rst): the read-mode
-  and test-mode offsets differ by up to 2.5 uA for some samples, and far
-  from mid-scale the DAC current follows the supply and temperature.
+- The trim residual is open. Two of 40 samples (10 and 35, about 9 uA)
+  lie outside the DAC range of about 5 uA, which is sized for the 1.2 uA
+  untrimmed sigma of doc/offset_budget.rst while the CDU still gives 3.8 uA.
+  Three more exceed 1.5 uA at a supply and temperature extreme (samples 13,
+  36 and 18: 2.75, 2.25 and 1.75 uA), and the drift there depends on the
+  sample, not only on its code (trim run of the results, schematic).
 - Z - ZB keeps about 3.7 mV from the previous cycle at the strobe (about
   0.5 uA at the input), measured with alternating bench currents at tt on the schematic
   (doc/failures/latch_memory.rst).
