@@ -29,6 +29,22 @@ code 1, +4.6 uA) moved by 0.5 and 2.75 uA, so most of the remaining drift
 belongs to the CDU's mismatch and not to the DAC. The unit follows IBIAS,
 not the gm of the copies, which the budget counts as drift.
 
-Runs: trim_dac alone at every code, DC, tt, schematic; trim bench at tt
+At 100 C the remaining drift has the sign of the correction in almost
+every sample (untrimmed -5.3 uA moved by +1.6 uA, +4.6 uA by -0.6 to
+-2.9 uA), as expected when the CDU's gm falls and the unit does not. A
+copy device (8 um by 0.2 um at 23 uA, drain 0.25 V below VDD) loses 10 %
+of its gm from 27 C to 100 C. We tried a unit bias from two replicas of
+the copy device whose gates differ by 60 mV across a resistor of rppd and
+rhigh in series, keeping only the extra current (gm times 60 mV). The unit
+then fell by 5 % to 100 C, but it moved by -13 % and +12 % at 1.08 V and
+1.32 V, because the second replica's drain follows VDD while the first
+one's does not, and its 0.2 um length gives it little output resistance.
+That is worse than today's bias, so it was not kept. A replica needs its
+drain held at the first one's level, for example by a cascode, and that
+does not fit under 1.08 V with two gate-source drops.
+
+Runs: trim_dac alone at every code, DC, tt, schematic; the replica bias
+with trim_dac and one copy device, DC, tt at 0, 27 and 100 C and at
+1.08, 1.2 and 1.32 V; trim bench at tt
 without mismatch at codes 0 and 15; trim bench at tt with 40 samples,
 schematic.
