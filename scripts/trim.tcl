@@ -6,14 +6,22 @@ namespace eval trim {
     # mux and strobe after the cycle start, as colctl and the access bench place them
     variable enable_delay 0.45e-9
     variable strobe_delay 1.5e-9
+    # the word line crosses VDD/2 this long after the cycle start
+    variable word_delay 0.1e-9
     # bench current on each of BL0/BLB0: half a cell's read current
     variable common_ua 11.0
-    # bisection range of the differential current and its steps
+    # Each flip point is bisected in a narrow window around its predicted
+    # value, and again over a wide range only when it lands on the window's edge.
+    variable window_ua 2.0
+    variable steps_window 4
     variable range_ua 16.0
     variable steps_full 7
-    # the extremes search near the nominal flip point
     variable range_extreme_ua 8.0
     variable steps_extreme 6
+    # input-referred DAC step, which predicts the untrimmed point from the code
+    variable step_ua 0.67
+    # largest time step of the transient
+    variable max_step 25p
     # supply and temperature extremes of the residual, after the nominal point
     variable extremes {{1.08 0} {1.08 100} {1.32 0} {1.32 100}}
 }
@@ -49,7 +57,9 @@ proc trim::deck {root header netlist supply {path {}}} {
     variable start
     variable enable_delay
     variable strobe_delay
+    variable word_delay
     variable common_ua
+    variable max_step
     if {$path eq {}} {
         set path [sense_path $root]
     }
@@ -64,19 +74,26 @@ proc trim::deck {root header netlist supply {path {}}} {
     set enable [ns [expr {$start + $enable_delay}]]
     set strobe [ns [expr {$start + $strobe_delay}]]
     set strobe_width [ns [expr {$period / 2 - $strobe_delay}]]
+    set word [ns [expr {$start + $word_delay}]]
+    set word_width [ns [expr {$period / 2 - $word_delay}]]
     lappend lines [string map [list @P@ [ns $period] @H@ $high @W@ $width @T0@ $first @TE@ $enable \
-        @TS@ $strobe @WS@ $strobe_width @ICM@ ${common_ua}u] {
+        @TS@ $strobe @WS@ $strobe_width @TW@ $word @WW@ $word_width @ICM@ ${common_ua}u] {
 * supplies and bias
 vdd vdd 0 {vdd}
 vbench vddb 0 {vdd}
 iibias vddb ibias {ibias}
 
-* bench currents, changed only while Z is held
-ibl bl0 0 dc @ICM@
-iblb blb0 0 dc @ICM@
+* bench currents, changed only while Z is held. They flow while the word
+* line is high, as a cell's read current does, and never during precharge.
+vibl ibl_set 0 dc @ICM@
+viblb iblb_set 0 dc @ICM@
+vword word 0 pulse(0 1 @TW@ 50p 50p @WW@ @P@)
+bbl bl0 0 i = v(ibl_set) * v(word)
+bblb blb0 0 i = v(iblb_set) * v(word)
 
 * phase timing: precharge releases at each cycle start, the mux input and Z
-* reset later, the strobe at the fixed delay; all through kit cells
+* reset later, the strobe at the fixed delay; all through kit cells. DWL
+* rises with the cycle start, as colctl drives it.
 vacc acc_s 0 pulse(0 {vdd} @T0@ 50p 50p @H@ @P@)
 ven en_s 0 pulse(0 {vdd} @TE@ 50p 50p @W@ @P@)
 vsae sae_s 0 pulse(0 {vdd} @TS@ 50p 50p @WS@ @P@)
@@ -87,7 +104,7 @@ xnzr zrst acc_s en_s vddb 0 sg13g2_nand2_2
 xbsae sae sae_s vddb 0 sg13g2_buf_2
 xnsel sel_n0 en_s read_s vddb 0 sg13g2_nand2_2
 xntsel tsel_n en_s test_s vddb 0 sg13g2_nand2_2
-xadwl dwl en_s test_s vddb 0 sg13g2_and2_2
+xadwl dwl acc_s test_s vddb 0 sg13g2_and2_2
 xload dout vddb 0 tb_load
 
 * trim code and HALF through kit buffers
@@ -107,7 +124,7 @@ xinv y a vddb vss sg13g2_inv_1
 xwire a vss cparasitic c=10f
 .ends
 }]
-    lappend lines ".tran 10p 2u" ".control" "set num_threads=1"
+    lappend lines ".tran 10p 2u 0 $max_step" ".control" "set num_threads=1"
     lappend lines {*}[search_script $supply]
     lappend lines ".endc" ".end"
     return [join $lines "\n"]
@@ -150,26 +167,47 @@ proc trim::next_cycle {} {
 proc trim::bisection {label {center 0} {range {}} {steps {}}} {
     variable range_ua
     variable steps_full
-    variable common_ua
     if {$range eq {}} {
         set range $range_ua
     }
     if {$steps eq {}} {
         set steps $steps_full
     }
-    set lines [list "let center = $center" "let low = center - $range" "let high = center + $range"]
+    set lines [list "let center = $center"]
+    lappend lines {*}[bisection_steps $range $steps]
+    lappend lines "echo \"flip $label \$&flip \$&low \$&high \$&center $range\""
+    return $lines
+}
+
+# Bisection in the window, then over the wide range if the window's edge
+# held the flip point. Only the last one is printed, so the log reader
+# applies its edge check to the range that was used.
+proc trim::window {label center wide_range wide_steps} {
+    variable window_ua
+    variable steps_window
+    set lines [list "let center = $center"]
+    lappend lines {*}[bisection_steps $window_ua $steps_window]
+    lappend lines "let edge = abs(flip - center) gt ($window_ua - abs(high - low))" "if edge"
+    lappend lines {*}[bisection_steps $wide_range $wide_steps]
+    lappend lines "echo \"flip $label \$&flip \$&low \$&high \$&center $wide_range\"" "else" \
+        "echo \"flip $label \$&flip \$&low \$&high \$&center $window_ua\"" "end"
+    return $lines
+}
+
+proc trim::bisection_steps {range steps} {
+    variable common_ua
+    set lines [list "let low = center - $range" "let high = center + $range"]
     for {set step 0} {$step < $steps} {incr step} {
         lappend lines "let middle = (low + high) / 2" \
             "let ibl_value = ($common_ua + middle / 2) * 1e-6" \
             "let iblb_value = ($common_ua - middle / 2) * 1e-6" \
-            "alter ibl dc = \$&ibl_value" "alter iblb dc = \$&iblb_value"
+            "alter vibl dc = \$&ibl_value" "alter viblb dc = \$&iblb_value"
         lappend lines {*}[next_cycle]
 
         # DOUT high: Z stayed above ZB, so the flip point lies above
         lappend lines "if decision" "let low = middle" "else" "let high = middle" "end"
     }
-    lappend lines "let flip = (low + high) / 2" \
-        "echo \"flip $label \$&flip \$&low \$&high \$&center $range\""
+    lappend lines "let flip = (low + high) / 2"
     return $lines
 }
 
@@ -178,7 +216,7 @@ proc trim::bisection {label {center 0} {range {}} {steps {}}} {
 proc trim::search {} {
     variable common_ua
     set lines [set_mode test]
-    lappend lines "alter ibl dc = ${common_ua}u" "alter iblb dc = ${common_ua}u" \
+    lappend lines "alter vibl dc = ${common_ua}u" "alter viblb dc = ${common_ua}u" \
         "alter vhalf dc = \$&supply" "let code = 0"
     for {set bit 3} {$bit >= 0} {incr bit -1} {
         set weight [expr {1 << $bit}]
@@ -194,23 +232,25 @@ proc trim::search {} {
 proc trim::search_script {supply} {
     variable start
     variable extremes
+    variable range_ua
+    variable steps_full
     variable range_extreme_ua
     variable steps_extreme
+    variable step_ua
     set lines [list "let supply = $supply" "let tstop = [ns [expr {$start - $trim::period / 2}]]" \
         "stop when time > \$&tstop" "run"]
-
-    # untrimmed: code 8 with HALF set is the DAC's mid-scale
-    lappend lines {*}[set_mode read]
-    lappend lines {*}[set_code 8 1]
-    lappend lines {*}[bisection untrimmed]
 
     lappend lines {*}[search]
 
     # residual at the found code, HALF off, in read mode
     lappend lines {*}[set_mode read] "alter vhalf dc = 0"
     lappend lines {*}[apply_code]
-    lappend lines {*}[bisection nominal]
-    lappend lines "set center_found = \$&flip"
+    lappend lines {*}[window nominal 0 $range_ua $steps_full]
+    lappend lines "set center_found = \$&flip" "let predicted = flip - (code - 7.5) * $step_ua"
+
+    # untrimmed: code 8 with HALF set is the DAC's mid-scale
+    lappend lines {*}[set_code 8 1]
+    lappend lines {*}[window untrimmed predicted $range_ua $steps_full]
 
     # the fused code at the extremes, near the nominal flip point: a new
     # transient each, mismatch kept. The temperature is set after the reset,
@@ -222,7 +262,7 @@ proc trim::search_script {supply} {
         lappend lines {*}[apply_code] {*}[set_mode read]
         lappend lines "let tstop = [ns [expr {$start - $trim::period / 2}]]" "delete all" \
             "stop when time > \$&tstop" "run"
-        lappend lines {*}[bisection "v${supply}_t$temperature" "\$center_found" $range_extreme_ua $steps_extreme]
+        lappend lines {*}[window "v${supply}_t$temperature" "\$center_found" $range_extreme_ua $steps_extreme]
     }
     return $lines
 }
@@ -285,5 +325,6 @@ proc trim::evaluate {log} {
     dict for {label value} $flips {
         dict set report "flip_$label" [format %.4f $value]
     }
-    return [dict create untrimmed [dict get $flips untrimmed] residual [expr {abs($residual)}] report $report]
+    return [dict create untrimmed [dict get $flips untrimmed] nominal [dict get $flips nominal] \
+        residual [expr {abs($residual)}] report $report]
 }
