@@ -9,8 +9,10 @@ set edge 50e-12
 set sae_delay 1.4e-9
 set input_lag 0.3e-9
 
+# Six digits, since four merged the 50 ps edges after 100 ns into steps of
+# zero length
 proc ns {seconds} {
-    return [format %.4gn [expr {$seconds * 1e9}]]
+    return [format %.6gn [expr {$seconds * 1e9}]]
 }
 
 # Piecewise-linear level list: changes is a list of {time level}, level 0/1/expr
@@ -170,6 +172,9 @@ proc header {title} {
         spice/tinyreadpath.spice benches/drivers.spice} {
         lappend lines ".include \$ROOT/$file"
     }
+    # The default sparse solver spent three quarters of the run factoring the
+    # matrix; KLU takes the same time steps in a fifth of the time.
+    lappend lines ".options klu"
     return [join $lines "\n"]
 }
 
