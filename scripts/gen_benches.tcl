@@ -71,13 +71,17 @@ proc stimulus {cycles} {
         dict lappend inputs tm [list $change 0]
         dict lappend inputs exp [list $change $expect]
         dict lappend inputs rd [list $change $read]
-        # rest-of-array storage nodes leak onto the bitline a read leaves quiet
+        # Rest-of-array storage nodes leak onto the bitline a read leaves
+        # quiet. They change in the precharge before the cycle, since a
+        # change at the input time would help the read in progress for most
+        # of its window.
+        set stored [expr {$index == 0 ? 0 : $rise - $period / 2 + $input_lag}]
         if {[string is integer $expect]} {
-            dict lappend inputs sl [list $change [expr {$expect ? 0 : 1}]]
-            dict lappend inputs slb [list $change [expr {$expect ? 1 : 0}]]
+            dict lappend inputs sl [list $stored [expr {$expect ? 0 : 1}]]
+            dict lappend inputs slb [list $stored [expr {$expect ? 1 : 0}]]
         } else {
-            dict lappend inputs sl [list $change "1-($expect)"]
-            dict lappend inputs slb [list $change $expect]
+            dict lappend inputs sl [list $stored "1-($expect)"]
+            dict lappend inputs slb [list $stored $expect]
         }
 
         lappend clk [list $rise 1] [list $fall 0]
@@ -107,10 +111,13 @@ proc stimulus {cycles} {
     return [join $lines "\n"]
 }
 
-proc fixture {} {
-    set wordline_ports [join [lmap row {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {set _ wl$row}] " "]
-    return [string map [list @WL@ $wordline_ports] {
-* supplies: the IP alone on vdd, drivers and bias on the bench supply
+# The column group on one supply, or split by block (colctl, columns and
+# sense core, wired as in spice/tinyreadpath.spice and spice/colgroup.spice)
+# so that the current bench can measure each block's share
+proc fixture {{split 0}} {
+    set wordlines [join [lmap row {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {set _ wl$row}] " "]
+    if {!$split} {
+        set dut [string map [list @WL@ $wordlines] {* supplies: the IP alone on vdd, drivers and bias on the bench supply
 vdd vdd 0 {vdd}
 vbench vddb 0 {vdd}
 iibias vddb ibias {ibias}
@@ -118,8 +125,29 @@ iibias vddb ibias {ibias}
 * column group under test
 xtop vdd 0 ibias clk @WL@ col0 col1 we din sae tm
 + trim0 trim1 trim2 trim3 half sl slb dout tinyreadpath
+}]
+    } else {
+        set dut [string map [list @WL@ $wordlines] {* supplies: each block of the IP on its own source, drivers and bias on the bench supply
+vdd_colctl vdd_colctl 0 {vdd}
+vdd_columns vdd_columns 0 {vdd}
+vdd_sense_core vdd_sense_core 0 {vdd}
+vbench vddb 0 {vdd}
+iibias vddb ibias {ibias}
 
-* input drivers
+* column group under test, as the top level and the column group wire it
+xctl clk col0 col1 we tm din sae pre_n sel_n0 sel_n1 sel_n2 sel_n3 tsel_n dwl
++ wsel0 wsel1 wsel2 wsel3 zrst saei dinq vdd_colctl 0 colctl
+xcols bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 @WL@
++ pre_n vpre wsel0 wsel1 wsel2 wsel3 dinq sl slb vdd_columns 0 columns
+xcore bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel_n0 sel_n1 sel_n2 sel_n3 tsel_n dwl pre_n zrst saei
++ trim0 trim1 trim2 trim3 half dout vpre ibias vdd_sense_core 0 sense_core
+}]
+    }
+    return "$dut\n[drivers]"
+}
+
+proc drivers {} {
+    return {* input drivers
 xdclk clk_s clk vddb 0 tb_driver
 xdsae sae_s sae vddb 0 tb_driver
 xdcol0 col0_s col0 vddb 0 tb_driver
@@ -136,7 +164,7 @@ xdtrim1 0 trim1 vddb 0 tb_driver
 xdtrim2 0 trim2 vddb 0 tb_driver
 xdtrim3 vddb trim3 vddb 0 tb_driver
 xload dout vddb 0 tb_load
-}]
+}
 }
 
 proc wordline_drivers {} {
@@ -148,12 +176,12 @@ proc wordline_drivers {} {
 }
 
 # .ic of every cell: rows is a dict row -> list of four levels (0, 1 or expr)
-proc presets {levels} {
+proc presets {levels {array xtop.xcg.xcols.xarray}} {
     set lines {}
     dict for {row values} $levels {
         set col 0
         foreach value $values {
-            set cell "xtop.xcg.xcols.xarray.xcell_${row}_$col"
+            set cell "$array.xcell_${row}_$col"
             switch -- $value {
                 0 {set q 0; set qb {{vdd}}}
                 1 {set q {{vdd}}; set qb 0}
@@ -201,22 +229,38 @@ proc stop_time {cycles} {
     return [ns [expr {$start + [llength $cycles] * $period}]]
 }
 
-# access: each value read after four reads of the other, column 0 rows 0 and 1
+# access: each value read after four reads of the other (column 0, rows 0
+# and 1), then each right after a write of the opposite value to another row
+# of column 0, with the other columns holding the opposite data
 set cycles {}
 foreach expect {1 1 1 1 0 0 0 0 1} {
     lappend cycles [dict create op read row [expr {$expect ? 0 : 1}] col 0 expect $expect]
 }
+lappend cycles [dict create op write row 2 col 0 din 1] [dict create op read row 1 col 0 expect 0]
+lappend cycles [dict create op write row 3 col 0 din 0] [dict create op read row 0 col 0 expect 1]
 set read_levels [dict create]
 for {set row 0} {$row < 16} {incr row} {
     dict set read_levels $row [list [expr {$row == 0 ? 1 : ($row == 1 ? 0 : $row % 2)}] [expr {($row + 1) % 2}] [expr {$row % 2}] [expr {($row + 1) % 2}]]
 }
-write_deck access [join [list [header access] [fixture] [wordline_drivers] [stimulus $cycles] [presets $read_levels] "
-.tran 5p [stop_time $cycles]
+set access_levels [dict merge $read_levels [dict create 0 {1 0 0 0} 1 {0 1 1 1} 2 {0 0 0 0} 3 {1 1 1 1}]]
+
+# bitlines of every column, the CDU inputs, the column-0 select and the strobe
+set probes {}
+foreach column {1 2 3} {
+    lappend probes "let bl$column = v(xtop.xcg.bl$column)" "let blb$column = v(xtop.xcg.blb$column)"
+}
+lappend probes "let dl = v(xtop.xcg.xcore.dl)" "let dlb = v(xtop.xcg.xcore.dlb)" \
+    "let sel_n0 = v(xtop.sel_n0)" "let saei = v(xtop.saei)" \
+    "let z = v(xtop.xcg.xcore.z)" "let zb = v(xtop.xcg.xcore.zb)"
+set access_waveforms [string map [list "wrdata access.txt" "[join $probes "\n"]\nwrdata access.txt"] [waveforms access.txt {bl blb}]]
+append access_waveforms " bl1 bl2 bl3 blb1 blb2 blb3 dl dlb sel_n0 saei z zb"
+write_deck access [join [list [header access] [fixture] [wordline_drivers] [stimulus $cycles] [presets $access_levels] "
+.tran 20p [stop_time $cycles]
 .control
 set wr_singlescale
 set wr_vecnames
 run
-[waveforms access.txt {bl blb}]
+$access_waveforms
 .endc
 .end"] "\n"]
 
@@ -254,8 +298,8 @@ foreach run {1 2} {
             "echo held r${run}_q_${row}_$col \$&q $expected"
     }
 }
-# ngspice caps its internal step at the print step, so the functional runs
-# print at 20 ps and leave the step to its error control
+# ngspice caps its internal step at the print step, so every run prints at
+# 20 ps and leaves the rest to its error control
 write_deck checkerboard [join [list [header checkerboard] ".param inv=0" [fixture] [wordline_drivers] [stimulus $cycles] [presets $levels] "
 .tran 20p [stop_time $cycles]
 .control
@@ -265,7 +309,7 @@ set wr_vecnames
 .endc
 .end"] "\n"]
 
-# current: four warm-up reads, then eight reads averaged
+# current: four warm-up reads, then eight reads averaged, in total and by block
 set cycles {}
 for {set index 0} {$index < 12} {incr index} {
     set expect [expr {$index % 2}]
@@ -273,12 +317,19 @@ for {set index 0} {$index < 12} {incr index} {
 }
 set from [ns [expr {$start + 4 * $period}]]
 set to [ns [expr {$start + 12 * $period}]]
-write_deck current [join [list [header current] [fixture] [wordline_drivers] [stimulus $cycles] [presets $read_levels] "
+set blocks {colctl columns sense_core}
+set averages {}
+foreach block $blocks {
+    lappend averages "meas tran idd_$block avg i(vdd_$block) from=$from to=$to" \
+        "let idd_${block}_ua = -idd_$block * 1e6" \
+        "echo \"idd_${block}_ua = \$&idd_${block}_ua\""
+}
+lappend averages "let idd_avg_ua = [join [lmap block $blocks {set _ idd_${block}_ua}] { + }]" \
+    "echo \"idd_avg_ua = \$&idd_avg_ua\""
+write_deck current [join [list [header current] [fixture 1] [wordline_drivers] [stimulus $cycles] [presets $read_levels xcols.xarray] "
 .tran 20p [stop_time $cycles]
 .control
 run
-meas tran idd_avg avg i(vdd) from=$from to=$to
-let idd_avg_ua = -idd_avg * 1e6
-echo \"idd_avg_ua = \$&idd_avg_ua\"
+[join $averages "\n"]
 .endc
 .end"] "\n"]

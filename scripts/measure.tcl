@@ -241,3 +241,60 @@ proc measure::held_cells {log vdd} {
     }
     return $result
 }
+
+# Precharge error of every read: where the column-0 select falls through
+# VDD/2, the largest distance of the given bitlines from the clamp level. The
+# clamp level is the CDU input on the side that carries no cell current (dl in
+# a read of 1, dlb in a read of 0), taken at the strobe of the same cycle.
+# Returns a list of {start expected millivolts}.
+proc measure::precharge_errors {table vdd lines} {
+    set times [column $table time]
+    set select [column $table sel_n0]
+    set half [expr {$vdd / 2.0}]
+    set openings [crossings $times $select $half fall]
+    set strobes [crossings $times [column $table saei] $half rise]
+    set result {}
+    foreach window [read_windows $table $vdd] {
+        lassign $window start end expected
+        set strobe ""
+        foreach crossing $strobes {
+            if {$crossing > $start && $crossing <= $end} {
+                set strobe $crossing
+                break
+            }
+        }
+        if {$strobe eq ""} {
+            error "measure: no strobe in the read at [format %.3g $start] s"
+        }
+        if {[value_at $times $select $strobe] > $half} {
+            error "measure: column 0 is not selected at the strobe of the read at [format %.3g $start] s"
+        }
+        # the select is low at the strobe, so its last fall is this cycle's
+        set opening ""
+        foreach crossing $openings {
+            if {$crossing < $strobe} {
+                set opening $crossing
+            }
+        }
+        if {$opening eq ""} {
+            error "measure: column 0 never opens before the strobe at [format %.3g $strobe] s"
+        }
+
+        set clamp [value_at $times [column $table [expr {$expected ? "dl" : "dlb"}]] $strobe]
+        set worst 0.0
+        foreach line $lines {
+            set level [value_at $times [column $table $line] $opening]
+            set worst [expr {max($worst, abs($level - $clamp))}]
+        }
+        lappend result [list $start $expected [expr {$worst * 1e3}]]
+    }
+    return $result
+}
+
+proc measure::worst_precharge_error_mv {table vdd lines} {
+    set worst 0.0
+    foreach read [precharge_errors $table $vdd $lines] {
+        set worst [expr {max($worst, [lindex $read 2])}]
+    }
+    return $worst
+}

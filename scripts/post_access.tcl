@@ -1,15 +1,21 @@
-# Access time and bitline swing from the access bench's waveforms
+# Access time, bitline swing and precharge error from the access bench's waveforms
 source [file join [file dirname [info script]] measure.tcl]
 
 if {[catch {
     set vdd $env(SIGNOFF_VDD)
     set table [measure::read_table [file join $env(SIGNOFF_DIR) access.txt]]
+    set bitlines {bl bl1 bl2 bl3 blb blb1 blb2 blb3}
     foreach access [measure::access_times $table $vdd] {
         lassign $access start expected seconds
         puts [format "read at %.2f ns of %d: %.3f ns" [expr {$start * 1e9}] $expected [expr {$seconds * 1e9}]]
     }
+    foreach read [measure::precharge_errors $table $vdd $bitlines] {
+        lassign $read start expected millivolts
+        puts [format "read at %.2f ns of %d: precharge error %.2f mV" [expr {$start * 1e9}] $expected $millivolts]
+    }
     puts [format "t_access_ns = %.4f" [measure::worst_access_ns $table $vdd]]
     puts [format "bl_swing_mv = %.2f" [measure::swing_mv $table $vdd {bl blb}]]
+    puts [format "precharge_error_mv = %.2f" [measure::worst_precharge_error_mv $table $vdd $bitlines]]
 } message]} {
     puts stderr "post_access: $message"
     exit 1

@@ -127,6 +127,99 @@ test held-garbled {a garbled held-cell line fails} -body {
     measure::held_cells $log $vdd
 } -returnCodes error -match glob -result {*garbled held-cell line*}
 
+# Reads for the precharge error. Each read is {expected bl_mv blb_mv}: the
+# offsets of BL and BLB from 0.95 V while the select falls (0.35 ns after the
+# word line). The clamp side (dl in a read of 1, dlb in a read of 0) is at
+# 0.93 V until it settles at 0.95 V before the strobe (1.45 ns), and the other
+# side stays at 0.90 V. After the select falls the bitlines move to 0.85 V.
+proc write_precharge {path reads {columns {time wl reading expected sel_n0 saei dl dlb bl blb}}} {
+    set rows {}
+    set index 0
+    foreach read $reads {
+        lassign $read expected bl_mv blb_mv
+        set start [expr {1e-9 + 4e-9 * $index}]
+        set exp [expr {$expected * 1.2}]
+        set bl [expr {0.95 + $bl_mv * 1e-3}]
+        set blb [expr {0.95 + $blb_mv * 1e-3}]
+        set early [expr {$expected ? {0.93 0.90} : {0.90 0.93}}]
+        set settled [expr {$expected ? {0.95 0.90} : {0.90 0.95}}]
+        foreach {offset wl sel saei lines data} [list \
+                -0.5 0.0 1.2 0.0 $early [list $bl $blb] \
+                0.0 0.0 1.2 0.0 $early [list $bl $blb] \
+                0.1 1.2 1.2 0.0 $early [list $bl $blb] \
+                0.3 1.2 1.2 0.0 $early [list $bl $blb] \
+                0.4 1.2 0.0 0.0 $early [list $bl $blb] \
+                0.6 1.2 0.0 0.0 $early {0.85 0.85} \
+                1.2 1.2 0.0 0.0 $settled {0.85 0.85} \
+                1.4 1.2 0.0 0.0 $settled {0.85 0.85} \
+                1.5 1.2 0.0 1.2 $settled {0.85 0.85} \
+                2.0 1.2 0.0 1.2 $settled {0.85 0.85} \
+                2.1 0.0 0.0 1.2 $settled {0.85 0.85} \
+                2.2 0.0 1.2 0.0 $early {0.95 0.95}] {
+            set values [dict create time [expr {$start + $offset * 1e-9}] wl $wl reading 1.2 expected $exp \
+                sel_n0 $sel saei $saei dl [lindex $lines 0] dlb [lindex $lines 1] bl [lindex $data 0] blb [lindex $data 1]]
+            lappend rows [lmap column $columns {dict get $values $column}]
+        }
+        incr index
+    }
+    set channel [open $path w]
+    puts $channel " [join $columns { }]"
+    foreach row $rows {
+        puts $channel " [join $row { }]"
+    }
+    close $channel
+    return $path
+}
+
+test precharge-known {precharge error of a known offset, below the clamp} -body {
+    set path [write_precharge [makeFile {} pre1.txt] {{1 -4 1} {0 2 3}}]
+    format %.2f [measure::worst_precharge_error_mv [measure::read_table $path] $vdd {bl blb}]
+} -result 4.00
+
+test precharge-above {an offset above the clamp counts as much as one below} -body {
+    set path [write_precharge [makeFile {} pre2.txt] {{1 1 4} {0 2 -3}}]
+    format %.2f [measure::worst_precharge_error_mv [measure::read_table $path] $vdd {bl blb}]
+} -result 4.00
+
+test precharge-side-of-zero {a read of 0 takes its clamp level from dlb} -body {
+    set path [write_precharge [makeFile {} pre3.txt] {{0 3 -1}}]
+    format %.2f [measure::worst_precharge_error_mv [measure::read_table $path] $vdd {bl blb}]
+} -result 3.00
+
+test precharge-worst-first {the worst read is found when it comes first} -body {
+    set path [write_precharge [makeFile {} pre4.txt] {{1 6 1} {0 -2 1}}]
+    format %.2f [measure::worst_precharge_error_mv [measure::read_table $path] $vdd {bl blb}]
+} -result 6.00
+
+test precharge-worst-last {the worst read is found when it comes last} -body {
+    set path [write_precharge [makeFile {} pre5.txt] {{1 2 1} {0 1 -6}}]
+    format %.2f [measure::worst_precharge_error_mv [measure::read_table $path] $vdd {bl blb}]
+} -result 6.00
+
+test precharge-per-read {every read gets its own error} -body {
+    set path [write_precharge [makeFile {} pre6.txt] {{1 2 1} {0 1 -5}}]
+    lmap read [measure::precharge_errors [measure::read_table $path] $vdd {bl blb}] {format %.2f [lindex $read 2]}
+} -result {2.00 5.00}
+
+test precharge-no-select {a table without the select fails} -body {
+    set path [write_precharge [makeFile {} pre7.txt] {{1 2 1}} {time wl reading expected saei dl dlb bl blb}]
+    measure::worst_precharge_error_mv [measure::read_table $path] $vdd {bl blb}
+} -returnCodes error -match glob -result {*no column 'sel_n0'*}
+
+test precharge-no-strobe {a read without a strobe fails} -body {
+    set path [write_precharge [makeFile {} pre8.txt] {{1 2 1} {0 1 1}}]
+    set table [measure::read_table $path]
+    dict set table saei [lmap value [dict get $table saei] {expr {0.0}}]
+    measure::worst_precharge_error_mv $table $vdd {bl blb}
+} -returnCodes error -match glob -result {*no strobe in the read*}
+
+test precharge-closed-at-strobe {a select that is off at the strobe fails} -body {
+    set path [write_precharge [makeFile {} pre9.txt] {{1 2 1}}]
+    set table [measure::read_table $path]
+    dict set table sel_n0 [lmap value [dict get $table sel_n0] {expr {1.2}}]
+    measure::worst_precharge_error_mv $table $vdd {bl blb}
+} -returnCodes error -match glob -result {*not selected at the strobe*}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 if {$failed} {
