@@ -90,7 +90,8 @@ module colctl (
 
     logic strobe_n;
     (* keep *) sg13g2_nand3_1 u_saei_gate (.A(SAE), .B(CLK), .C(sense), .Y(strobe_n));
-    (* keep *) sg13g2_inv_2   u_saei_drv  (.A(strobe_n), .Y(SAEI));
+    // inv_4: the latch tail is 18 um wide
+    (* keep *) sg13g2_inv_4   u_saei_drv  (.A(strobe_n), .Y(SAEI));
 
     (* keep *) sg13g2_buf_2 u_din_drv (.A(data), .X(DINQ));
 
