@@ -9,6 +9,7 @@ BENCHES  := benches/access.sp benches/checkerboard.sp benches/current.sp
 all: netlists logic generated
 
 include mk/logic.mk
+include mk/layout.mk
 
 netlists: $(NETLISTS)
 

@@ -1,0 +1,439 @@
+# Sense amplifier leaves drawn with the kit's Magic device generators
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc scripts/layout.tcl
+# LAYOUT_CELLS picks cells (default all four), NETLIST_DIR and LAYOUT_DIR the folders.
+
+# Row order of each cell, bottom row first. NAME/k is one of the equal parts of
+# NAME (fingers shared out), dummy:NAME a shorted copy of one part of NAME.
+# Devices that no row names go into extra rows by type.
+set plans {
+    colmux {
+        {M9 M1 M3 M5 M7 M8 M6 M4 M2 M10}
+    }
+    sa_latch {
+        {dummy:M1 M1/a M2/a M2/b M1/b dummy:M1}
+        {M0 M3 M4 M11 M12 M15 M16}
+        {M5 M6 M7 M8 M9 M10 M13 M14}
+    }
+    trim_dac {
+        {dummy:MU3 MU3/a MU2/a MU3/b MU1/a MU3/c MU2/b MU3/d MU0 MU3/e MU2/c MU3/f MU1/b MU3/g MU2/d MU3/h dummy:MU3}
+        {MZ0 MZ1 MZ2 MZ3 MZH MD0 MD1 MD2 MD3 MDH}
+        {MUH MIP0 MIP1 MIP2 MIP3 MHIP MYZ}
+        {MIN0 MIN1 MIN2 MIN3 MHIN MK MYK}
+    }
+    cdu {
+        {dummy:MXP MXP/a MRP/a MRP/b MXP/b dummy:MXP dummy:MXN MXN/a MRN/a MRN/b MXN/b dummy:MXN}
+        {dummy:MFP MFP/a MFP/b dummy:MFP dummy:MFN MFN/a MFN/b dummy:MFN}
+        {dummy:MSP MSP/a MSN/a MSN/b MSP/b dummy:MSP}
+        {dummy:MCP1 MCP1 MCP2 MCN2 MCN1 dummy:MCP1}
+        {dummy:MKP1 MKP1/a MKP2/a MKN1/a MKN2/a MKN2/b MKN1/b MKP2/b MKP1/b dummy:MKP1}
+        {dummy:MDP MDP MOP MON MDN dummy:MDP}
+        {dummy:MDPC MDPC MOPC MONC MDNC dummy:MDPC}
+    }
+}
+
+# grid and spacings, um
+set grid 0.005
+set track_pitch 0.5
+set spine_pitch 0.6
+set stub_width 0.2
+set gate_stub_offset 0.4
+set device_gap 0.9
+set well_gap 1.6
+
+proc u {um} { return [expr {int(round($um / $::grid))}] }
+proc um {units} { return [expr {$units * $::grid}] }
+
+proc number {text} {
+    set scale {T 1e12 G 1e9 MEG 1e6 K 1e3 M 1e-3 U 1e-6 N 1e-9 P 1e-12 F 1e-15}
+    if {![regexp -nocase {^([-+0-9.eE]+)(meg|[tgkmunpf])?} $text -> value suffix]} {
+        error "bad number '$text'"
+    }
+    if {$suffix eq ""} { return $value }
+    return [expr {$value * [dict get $scale [string toupper $suffix]]}]
+}
+
+# netlist
+
+proc read_netlist {path} {
+    set file [open $path]
+    set text [string map {"\n+" " "} [read $file]]
+    close $file
+    set ports {}
+    set devices {}
+    foreach line [split $text "\n"] {
+        set line [string trim $line]
+        if {[regexp -nocase {^\.subckt\s+\S+\s+(.*)$} $line -> rest]} {
+            set ports [regexp -all -inline {\S+} $rest]
+            continue
+        }
+        if {![regexp -nocase {^x(\S+)\s+(.*)$} $line -> name rest]} { continue }
+        set nets {}
+        set params {}
+        foreach token [regexp -all -inline {\S+} $rest] {
+            if {[regexp {^(\w+)=(\S+)$} $token -> key value]} {
+                dict set params [string tolower $key] $value
+            } else {
+                lappend nets $token
+            }
+        }
+        set model [lindex $nets end]
+        set nets [lrange $nets 0 end-1]
+        dict set devices $name [dict create model $model nets $nets params $params]
+    }
+    if {$ports eq "" || [dict size $devices] == 0} {
+        error "$path holds no subcircuit with devices"
+    }
+    return [list $ports $devices]
+}
+
+proc device_kind {model} {
+    switch -- $model {
+        sg13_lv_nmos { return nmos }
+        sg13_lv_pmos { return pmos }
+        default { error "no drawing for model $model" }
+    }
+}
+
+# device generator and the geometry it drew
+
+set generated {}
+
+proc generate {kind w l nf} {
+    global generated
+    set key "$kind $w $l $nf"
+    if {[dict exists $generated $key]} { return [dict get $generated $key] }
+
+    set params [list w $w l $l nf $nf m 1 guard 0 topc 1 botc 0 conn_gates 1 \
+        viagate 0 viasrc 100 viadrn 100 doports 0]
+    set instance gen[dict size $generated]
+    load scratch
+    box values 0 0 0 0
+    magic::gencell sg13g2::sg13_lv_${kind} $instance \
+        {*}[dict merge [sg13g2::sg13_lv_${kind}_defaults] $params]
+    set def [instance list celldef $instance]
+    load $def
+    set magfile [file join $::scratch_dir $def.mag]
+    save $magfile
+    set geometry [read_mag $magfile]
+    dict set geometry def $def
+    dict set generated $key $geometry
+    return $geometry
+}
+
+proc read_mag {path} {
+    set file [open $path]
+    set layer ""
+    set rects {}
+    foreach line [split [read $file] "\n"] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend rects $layer [list $x1 $y1 $x2 $y2]
+        }
+    }
+    close $file
+
+    set contact [expr {[dict exists $rects ndiffc] ? "ndiffc" : "pdiffc"}]
+    set diffusion [expr {$contact eq "ndiffc" ? "ndiff" : "pdiff"}]
+    set strips [lsort -integer -index 0 [dict get $rects $contact]]
+    set gates [lsort -integer -index 0 [dict get $rects polycont]]
+    set box [bounds [concat [dict get $rects $diffusion] $strips]]
+    set top [lindex [bounds [dict get $rects poly]] 3]
+    return [dict create strips $strips gates $gates diff $box top $top \
+        vias [expr {[dict exists $rects via1] ? [dict get $rects via1] : {}}]]
+}
+
+proc bounds {rects} {
+    set x1 [set y1 1e12]
+    set x2 [set y2 -1e12]
+    foreach r $rects {
+        lassign $r a b c d
+        set x1 [expr {min($x1, $a)}]
+        set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]
+        set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# painting helpers, internal units
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+proc via_at {kind x y} {
+    set h [expr {[u 0.2] / 2}]
+    box values [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    switch -- $kind {
+        via1 { sg13g2::via1_draw horz }
+        via2 { sg13g2::via2_draw }
+        via3 { sg13g2::via3_draw }
+    }
+}
+
+# Every stub is a vertical Metal2 strip that ends on its net's Metal3 track.
+proc add_stub {band net x y} {
+    global stubs
+    dict lappend stubs $band [list $net $x $y]
+}
+
+# placement of one row
+
+proc expand_row {row devices} {
+    set placed {}
+    foreach entry $row {
+        if {[regexp {^dummy:(\S+)$} $entry -> name]} {
+            set role dummy
+        } elseif {[regexp {^(\S+)/\S+$} $entry -> name]} {
+            set role part
+        } else {
+            set name $entry
+            set role whole
+        }
+        if {![dict exists $devices $name]} {
+            puts stderr "layout: $name is not in the netlist, left out of the row"
+            continue
+        }
+        lappend placed [list $entry $name $role [part_count $name]]
+    }
+    return $placed
+}
+
+proc draw_row {band row devices y0} {
+    global device_gap gate_stub_offset well_gap
+    set x [u 0.3]
+    set segments {}
+    set top $y0
+    set kind ""
+    set bulk ""
+    foreach item [expand_row $row $devices] {
+        lassign $item entry name role count
+        set device [dict get $devices $name]
+        set params [dict get $device params]
+        set kind [device_kind [dict get $device model]]
+        lassign [dict get $device nets] drain gate source body
+        set ng [dict get $device fingers]
+        if {$ng % $count != 0} { error "$name has $ng fingers, not divisible into $count parts" }
+        set ng [expr {$ng / $count}]
+        if {$role eq "dummy"} {
+            set drain $body
+            set gate $body
+            set source $body
+        }
+        set finger [expr {round([number [dict get $params w]] * 1e6 / [dict get $device fingers] / 0.01) * 0.01}]
+        set length [expr {[number [dict get $params l]] * 1e6}]
+        set geometry [generate $kind $finger $length $ng]
+
+        # new well segment where the body net changes
+        if {$segments eq "" || $body ne $bulk} {
+            if {$segments ne ""} { set x [expr {$x + [u $well_gap]}] }
+            lappend segments [list $body $x $x]
+            set bulk $body
+            set x [expr {$x + [u 0.95]}]
+        }
+
+        lassign [dict get $geometry diff] dx1 dy1 dx2 dy2
+        set cx [expr {$x + [u $gate_stub_offset] - $dx1}]
+        set cy [expr {$y0 - $dy1}]
+        load $::cell
+        box values 0 0 0 0
+        getcell [dict get $geometry def] child 0 0 parent $cx $cy
+        select clear
+
+        # source and drain stubs, drains on even strips
+        set index 0
+        set vias [dict get $geometry vias]
+        foreach strip [dict get $geometry strips] {
+            lassign $strip sx1 sy1 sx2 sy2
+            set sx [expr {$cx + ($sx1 + $sx2) / 2}]
+            set sy [expr {$cy + ($sy1 + $sy2) / 2}]
+            if {$vias eq ""} { via_at via1 $sx $sy }
+            add_stub $band [expr {$index % 2 == 0 ? $drain : $source}] $sx [expr {$cy + $sy1}]
+            incr index
+        }
+
+        # gate bar carried left to its stub
+        set gates [dict get $geometry gates]
+        lassign [lindex $gates 0] gx1 gy1 gx2 gy2
+        set gy [expr {$cy + ($gy1 + $gy2) / 2}]
+        set stub_x [expr {$x + [u 0.1]}]
+        paint_box m1 $stub_x [expr {$cy + $gy1}] [expr {$cx + $gx2}] [expr {$cy + $gy2}]
+        via_at via1 $stub_x $gy
+        add_stub $band $gate $stub_x $gy
+
+        set top [expr {max($top, $cy + [dict get $geometry top])}]
+        set x [expr {$cx + $dx2 + [u $device_gap]}]
+        lset segments end 2 $x
+    }
+    return [list $kind $segments $top $x]
+}
+
+proc part_count {name} {
+    global row_parts
+    return [expr {[dict exists $row_parts $name] ? [dict get $row_parts $name] : 1}]
+}
+
+# substrate or well ties above a row, one segment per body net
+proc draw_ties {band kind segments top} {
+    set y1 [expr {$top + [u 0.4]}]
+    set y2 [expr {$y1 + [u 0.16]}]
+    set diffusion [expr {$kind eq "nmos" ? "psd" : "nsd"}]
+    set contact [expr {$kind eq "nmos" ? "psc" : "nsc"}]
+    foreach segment $segments {
+        lassign $segment body x1 x2
+        set x1 [expr {$x1 + [u 0.2]}]
+        set x2 [expr {$x2 - [u 0.2]}]
+        paint_box $diffusion [expr {$x1 - [u 0.07]}] [expr {$y1 - [u 0.07]}] [expr {$x2 + [u 0.07]}] [expr {$y2 + [u 0.07]}]
+        paint_box $contact $x1 $y1 $x2 $y2
+        paint_box m1 [expr {$x1 - [u 0.06]}] [expr {$y1 - [u 0.06]}] [expr {$x2 + [u 0.06]}] [expr {$y2 + [u 0.06]}]
+        set tie_x [expr {$x1 + [u 0.15]}]
+        via_at via1 $tie_x [expr {($y1 + $y2) / 2}]
+        add_stub $band $body $tie_x [expr {($y1 + $y2) / 2}]
+    }
+    return [expr {$y2 + [u 0.07]}]
+}
+
+proc draw_wells {segments bottom top} {
+    foreach segment $segments {
+        lassign $segment body x1 x2
+        paint_box nwell [expr {$x1 - [u 0.2]}] [expr {$bottom - [u 0.31]}] [expr {$x2 + [u 0.2]}] [expr {$top + [u 0.3]}]
+    }
+}
+
+# Metal3 tracks in the channel above each row, one per net
+proc draw_channel {band y0} {
+    global stubs track_pitch tracks
+    set nets {}
+    foreach stub [dict get $stubs $band] {
+        lassign $stub net x y
+        if {$net ni $nets} { lappend nets $net }
+    }
+    set index 0
+    foreach net $nets {
+        set ty [expr {$y0 + [u 0.1] + $index * [u $track_pitch]}]
+        set xs {}
+        foreach stub [dict get $stubs $band] {
+            lassign $stub stub_net x y
+            if {$stub_net ne $net} { continue }
+            set half [expr {[u 0.2] / 2}]
+            paint_box m2 [expr {$x - $half}] $y [expr {$x + $half}] $ty
+            via_at via2 $x $ty
+            lappend xs $x
+        }
+        dict lappend tracks $net [list $band $ty [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        incr index
+    }
+    return [expr {$y0 + [u 0.1] + max(0, $index - 1) * [u $track_pitch] + [u 0.1]}]
+}
+
+# Tracks of one net in several channels meet on a vertical Metal4 spine at the right.
+proc draw_tracks {right} {
+    global tracks spine_pitch ports
+    set spine [expr {$right + [u 1.0]}]
+    set half [expr {[u 0.2] / 2}]
+    set reach [expr {[u 0.29] / 2}]
+    foreach net [dict keys $tracks] {
+        set list [dict get $tracks $net]
+        set end_x {}
+        if {[llength $list] > 1} {
+            set end_x $spine
+            set ys {}
+            foreach track $list {
+                lassign $track band ty
+                via_at via3 $spine $ty
+                lappend ys $ty
+            }
+            paint_box m4 [expr {$spine - $half}] [tcl::mathfunc::min {*}$ys] [expr {$spine + $half}] [tcl::mathfunc::max {*}$ys]
+            set spine [expr {$spine + [u $spine_pitch]}]
+        }
+        foreach track $list {
+            lassign $track band ty x1 x2
+            if {$end_x ne ""} { set x2 [expr {max($x2, $end_x)}] }
+            set x2 [expr {max($x2 + $reach, $x1 - $reach + [u 1.0])}]
+            paint_box m3 [expr {$x1 - $reach}] [expr {$ty - $half}] $x2 [expr {$ty + $half}]
+        }
+        if {$net in $ports} {
+            lassign [lindex $list 0] band ty x1
+            box values [expr {$x1 - $reach}] [expr {$ty - $half}] [expr {$x1 - $reach + [u 1.0]}] [expr {$ty + $half}]
+            label $net c m3
+            port make
+        }
+    }
+}
+
+proc draw_cell {cell netlist out} {
+    global plans stubs tracks ports row_parts
+    lassign [read_netlist $netlist] ports devices
+    foreach name [dict keys $devices] {
+        set params [dict get $devices $name params]
+        dict set devices $name fingers [expr {[dict exists $params ng] ? int([number [dict get $params ng]]) : 1}]
+    }
+
+    # rows of the plan, then the devices it leaves out
+    set rows [dict get $plans $cell]
+    set listed {}
+    foreach row $rows {
+        foreach entry $row {
+            regexp {^(?:dummy:)?([^/]+)} $entry -> name
+            lappend listed $name
+        }
+    }
+    set extra {nmos {} pmos {}}
+    foreach name [dict keys $devices] {
+        if {$name ni $listed} {
+            dict lappend extra [device_kind [dict get $devices $name model]] $name
+        }
+    }
+    foreach kind {nmos pmos} {
+        if {[dict get $extra $kind] ne ""} { lappend rows [dict get $extra $kind] }
+    }
+
+    set row_parts {}
+    foreach row $rows {
+        foreach entry $row {
+            if {[regexp {^([^:/]+)/} $entry -> name]} { dict incr row_parts $name }
+        }
+    }
+
+    set ::cell ${cell}_work
+    load $::cell
+    set stubs {}
+    set tracks {}
+    set y [u 0.6]
+    set right 0
+    set band 0
+    foreach row $rows {
+        incr band
+        lassign [draw_row $band $row $devices $y] kind segments top x
+        set tie_top [draw_ties $band $kind $segments $top]
+        if {$kind eq "pmos"} { draw_wells $segments $y $tie_top }
+        set channel_top [draw_channel $band [expr {$tie_top + [u 0.6]}]]
+        set right [expr {max($right, $x)}]
+        set y [expr {$channel_top + [u 1.4]}]
+    }
+    draw_tracks $right
+
+    select top cell
+    flatten $cell
+    load $cell
+    gds write $out
+    puts "layout: wrote $out"
+}
+
+set scratch_dir [file normalize [expr {[info exists env(SCRATCH_DIR)] ? $env(SCRATCH_DIR) : "build/layout/scratch"}]]
+set netlist_dir [expr {[info exists env(NETLIST_DIR)] ? $env(NETLIST_DIR) : "build/netlist"}]
+set layout_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set cells [expr {[info exists env(LAYOUT_CELLS)] ? $env(LAYOUT_CELLS) : "colmux sa_latch trim_dac cdu"}]
+file mkdir $scratch_dir $layout_dir
+addpath $scratch_dir
+units internal
+snap internal
+set status 0
+foreach cell $cells {
+    if {[catch {draw_cell $cell [file join $netlist_dir $cell.spice] [file join $layout_dir $cell.gds]} message]} {
+        puts stderr "layout: $cell failed: $message"
+        set status 1
+    }
+}
+exit $status
