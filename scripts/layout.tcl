@@ -249,6 +249,12 @@ proc draw_row {band row devices y0} {
             set sx [expr {$cx + ($sx1 + $sx2) / 2}]
             set sy [expr {$cy + ($sy1 + $sy2) / 2}]
             if {$vias eq ""} { via_at via1 $sx $sy }
+
+            # narrow strips fall short of the Metal1 area rule, so they grow downwards
+            if {($sy2 - $sy1) < [u 0.3]} {
+                paint_box m1 [expr {$cx + $sx1 - [u 0.07]}] [expr {$cy + $sy2 - [u 0.45]}] \
+                    [expr {$cx + $sx2 + [u 0.07]}] [expr {$cy + $sy2}]
+            }
             add_stub $band [expr {$index % 2 == 0 ? $drain : $source}] $sx [expr {$cy + $sy1}]
             incr index
         }
