@@ -90,6 +90,8 @@ proc device_kind {model} {
     switch -- $model {
         sg13_lv_nmos { return nmos }
         sg13_lv_pmos { return pmos }
+        rppd - rhigh { return res }
+        cap_cmim { return cap }
         default { error "no drawing for model $model" }
     }
 }
@@ -118,6 +120,58 @@ proc generate {kind w l nf} {
     dict set geometry def $def
     dict set generated $key $geometry
     return $geometry
+}
+
+proc generate_other {model w l} {
+    global generated
+    set key "$model $w $l"
+    if {[dict exists $generated $key]} { return [dict get $generated $key] }
+
+    if {$model eq "cap_cmim"} {
+        set params [list w $w l $l doports 0]
+    } else {
+        # one straight body, and no contact bar (CntB.h1)
+        set params [list w $w l $l nx 1 guard 0 bar 0 doports 0]
+    }
+    set instance gen[dict size $generated]
+    load scratch
+    box values 0 0 0 0
+    magic::gencell sg13g2::$model $instance {*}[dict merge [sg13g2::${model}_defaults] $params]
+    set def [instance list celldef $instance]
+    load $def
+    set magfile [file join $::scratch_dir $def.mag]
+    save $magfile
+    set rects [read_rects $magfile]
+    set geometry [dict create def $def]
+    if {$model eq "cap_cmim"} {
+        dict set geometry bottom [bounds [dict get $rects metal5]]
+        dict set geometry plate [bounds [dict get $rects mimcap]]
+    } else {
+        set body [expr {[dict exists $rects ppolyres] ? "ppolyres" : "xpolyres"}]
+        dict set geometry body [bounds [dict get $rects $body]]
+        dict set geometry ends [lsort -integer -index 1 [dict get $rects polycont]]
+        dict set geometry outline [bounds [dict get $rects poly]]
+    }
+    dict set generated $key $geometry
+    return $geometry
+}
+
+# rectangles of a .mag file by layer, in internal units
+proc read_rects {path} {
+    set file [open $path]
+    set layer ""
+    set scale 2
+    set rects {}
+    foreach line [split [read $file] "\n"] {
+        if {[regexp {^magscale 1 2} $line]} { set scale 1 }
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
+            dict lappend rects $layer [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
+                [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+        }
+    }
+    close $file
+    return $rects
 }
 
 proc read_mag {path} {
@@ -173,9 +227,9 @@ proc via_at {kind x y} {
 }
 
 # Every stub is a vertical Metal2 strip that ends on its net's Metal3 track.
-proc add_stub {band net x y} {
+proc add_stub {band net x y {layer m2}} {
     global stubs
-    dict lappend stubs $band [list $net $x $y]
+    dict lappend stubs $band [list $net $x $y $layer]
 }
 
 # placement of one row
@@ -212,6 +266,18 @@ proc draw_row {band row devices y0} {
         set device [dict get $devices $name]
         set params [dict get $device params]
         set kind [device_kind [dict get $device model]]
+        if {$kind eq "res" || $kind eq "cap"} {
+            set body [expr {$kind eq "res" ? [lindex [dict get $device nets] 2] : ""}]
+            if {$kind eq "res" && ($segments eq "" || $body ne $bulk)} {
+                lappend segments [list $body $x $x]
+                set bulk $body
+                set x [expr {$x + [u 0.95]}]
+            }
+            lassign [place_$kind $band $device $x $y0] x device_top
+            set top [expr {max($top, $device_top)}]
+            if {$segments ne ""} { lset segments end 2 $x }
+            continue
+        }
         lassign [dict get $device nets] drain gate source body
         set ng [dict get $device fingers]
         if {$ng % $count != 0} { error "$name has $ng fingers, not divisible into $count parts" }
@@ -275,6 +341,84 @@ proc draw_row {band row devices y0} {
     return [list $kind $segments $top $x]
 }
 
+# Resistors stand upright. The lower end reaches its stub by a short Metal2 jog,
+# and the GDS gets the EXTBlock (and for rhigh the nSD) that Magic leaves out.
+proc place_res {band device x y0} {
+    global marks
+    lassign [dict get $device nets] plus minus
+    set params [dict get $device params]
+    set model [dict get $device model]
+    set w [expr {[number [dict get $params w]] * 1e6}]
+    set l [expr {[number [dict get $params l]] * 1e6}]
+    set geometry [generate_other $model $w $l]
+    lassign [dict get $geometry outline] ox1 oy1 ox2 oy2
+    set cx [expr {$x + [u 0.2] - $ox1}]
+    set cy [expr {$y0 - $oy1}]
+    load $::cell
+    box values 0 0 0 0
+    getcell [dict get $geometry def] child 0 0 parent $cx $cy
+    select clear
+
+    lassign [lindex [dict get $geometry ends] 0] ax1 ay1 ax2 ay2
+    lassign [lindex [dict get $geometry ends] 1] bx1 by1 bx2 by2
+    set low_x [expr {$cx + ($ax1 + $ax2) / 2}]
+    set low_y [expr {$cy + ($ay1 + $ay2) / 2}]
+    set high_x [expr {$cx + ($bx1 + $bx2) / 2}]
+    set high_y [expr {$cy + ($by1 + $by2) / 2}]
+    set jog_x [expr {$low_x + [u 0.8]}]
+    paint_box m2 $low_x [expr {$low_y - [u 0.1]}] [expr {$jog_x + [u 0.1]}] [expr {$low_y + [u 0.1]}]
+    add_stub $band $plus $high_x $high_y
+    add_stub $band $minus $jog_x $low_y
+
+    set grow [u 0.18]
+    set mark [list [expr {$cx + $ox1 - $grow}] [expr {$cy + $oy1 - $grow}] \
+        [expr {$cx + $ox2 + $grow}] [expr {$cy + $oy2 + $grow}]]
+    lappend marks [list 111 0 {*}$mark]
+    if {$model eq "rhigh"} { lappend marks [list 7 0 {*}$mark] }
+    return [list [expr {$jog_x + [u 1.3]}] [expr {$cy + $oy2}]]
+}
+
+# MIM capacitors: the bottom plate leaves by a Metal5 tab, the top plate by a
+# TopMetal1 tab and TopVia1, and both drop to Metal4 stubs.
+proc place_cap {band device x y0} {
+    lassign [dict get $device nets] top_plate bottom_plate
+    set params [dict get $device params]
+    set w [expr {[number [dict get $params w]] * 1e6}]
+    set l [expr {[number [dict get $params l]] * 1e6}]
+    set geometry [generate_other cap_cmim $w $l]
+    lassign [dict get $geometry bottom] px1 py1 px2 py2
+    set cx [expr {$x - $px1}]
+    set cy [expr {$y0 - $py1}]
+    load $::cell
+    box values 0 0 0 0
+    getcell [dict get $geometry def] child 0 0 parent $cx $cy
+    select clear
+    set x1 [expr {$cx + $px1}]
+    set x2 [expr {$cx + $px2}]
+    set y2 [expr {$cy + $py2}]
+    lassign [dict get $geometry plate] mx1 my1 mx2 my2
+    set plate_top [expr {$cy + $my2}]
+
+    set tab_x [expr {$x1 + [u 0.4]}]
+    paint_box m5 [expr {$tab_x - [u 0.2]}] [expr {$y2 - [u 0.1]}] [expr {$tab_x + [u 0.2]}] [expr {$y2 + [u 1.0]}]
+    set half [expr {[u 0.2] / 2}]
+    box values [expr {$tab_x - $half}] [expr {$y2 + [u 0.8] - $half}] [expr {$tab_x + $half}] [expr {$y2 + [u 0.8] + $half}]
+    sg13g2::via4_draw
+    add_stub $band $bottom_plate $tab_x [expr {$y2 + [u 0.8]}] m4
+
+    set via_x [expr {$x2 - [u 1.5]}]
+    set via_y [expr {$y2 + [u 1.9]}]
+    paint_box m6 [expr {$via_x - [u 0.9]}] [expr {$plate_top - [u 1.0]}] [expr {$via_x + [u 0.9]}] [expr {$via_y + [u 0.9]}]
+    set half [expr {[u 0.62] / 2}]
+    box values [expr {$via_x - $half}] [expr {$via_y - $half}] [expr {$via_x + $half}] [expr {$via_y + $half}]
+    sg13g2::via5_draw
+    set half [expr {[u 0.2] / 2}]
+    box values [expr {$via_x - $half}] [expr {$via_y - $half}] [expr {$via_x + $half}] [expr {$via_y + $half}]
+    sg13g2::via4_draw
+    add_stub $band $top_plate $via_x $via_y m4
+    return [list [expr {$x2 + [u 3.0]}] [expr {$via_y + [u 0.9]}]]
+}
+
 proc part_count {name} {
     global row_parts
     return [expr {[dict exists $row_parts $name] ? [dict get $row_parts $name] : 1}]
@@ -282,10 +426,11 @@ proc part_count {name} {
 
 # substrate or well ties above a row, one segment per body net
 proc draw_ties {band kind segments top} {
-    set y1 [expr {$top + [u 0.4]}]
+    # pSD keeps 0.31 um from a resistor's EXTBlock (EXTB.c)
+    set y1 [expr {$top + [u [expr {$kind eq "res" ? 0.8 : 0.4}]]}]
     set y2 [expr {$y1 + [u 0.16]}]
-    set diffusion [expr {$kind eq "nmos" ? "psd" : "nsd"}]
-    set contact [expr {$kind eq "nmos" ? "psc" : "nsc"}]
+    set diffusion [expr {$kind eq "pmos" ? "nsd" : "psd"}]
+    set contact [expr {$kind eq "pmos" ? "nsc" : "psc"}]
     foreach segment $segments {
         lassign $segment body x1 x2
         set x1 [expr {$x1 + [u 0.2]}]
@@ -312,7 +457,7 @@ proc draw_channel {band y0} {
     global stubs track_pitch tracks
     set nets {}
     foreach stub [dict get $stubs $band] {
-        lassign $stub net x y
+        lassign $stub net x y layer
         if {$net ni $nets} { lappend nets $net }
     }
     set index 0
@@ -320,11 +465,11 @@ proc draw_channel {band y0} {
         set ty [expr {$y0 + [u 0.1] + $index * [u $track_pitch]}]
         set xs {}
         foreach stub [dict get $stubs $band] {
-            lassign $stub stub_net x y
+            lassign $stub stub_net x y layer
             if {$stub_net ne $net} { continue }
             set half [expr {[u 0.2] / 2}]
-            paint_box m2 [expr {$x - $half}] $y [expr {$x + $half}] $ty
-            via_at via2 $x $ty
+            paint_box $layer [expr {$x - $half}] $y [expr {$x + $half}] $ty
+            via_at [expr {$layer eq "m2" ? "via2" : "via3"}] $x $ty
             lappend xs $x
         }
         dict lappend tracks $net [list $band $ty [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
@@ -385,14 +530,17 @@ proc draw_cell {cell netlist out} {
             lappend listed $name
         }
     }
-    set extra {nmos {} pmos {}}
+    set extra {nmos {} pmos {} res {} cap {}}
     foreach name [dict keys $devices] {
         if {$name ni $listed} {
             dict lappend extra [device_kind [dict get $devices $name model]] $name
         }
     }
-    foreach kind {nmos pmos} {
-        if {[dict get $extra $kind] ne ""} { lappend rows [dict get $extra $kind] }
+    foreach kind {nmos pmos res cap} {
+        set names [dict get $extra $kind]
+        for {set first 0} {$first < [llength $names]} {incr first 10} {
+            lappend rows [lrange $names $first [expr {$first + 9}]]
+        }
     }
 
     set row_parts {}
@@ -404,6 +552,7 @@ proc draw_cell {cell netlist out} {
 
     set ::cell ${cell}_work
     load $::cell
+    set ::marks {}
     set stubs {}
     set tracks {}
     set y [u 0.6]
@@ -424,6 +573,12 @@ proc draw_cell {cell netlist out} {
     flatten $cell
     load $cell
     gds write $out
+    set file [open [file rootname $out].marks w]
+    foreach mark $::marks {
+        lassign $mark layer datatype x1 y1 x2 y2
+        puts $file [format "%d %d %.3f %.3f %.3f %.3f" $layer $datatype [um $x1] [um $y1] [um $x2] [um $y2]]
+    }
+    close $file
     puts "layout: wrote $out"
 }
 
