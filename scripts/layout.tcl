@@ -469,6 +469,7 @@ proc draw_channel {band y0} {
             if {$stub_net ne $net} { continue }
             set half [expr {[u 0.2] / 2}]
             paint_box $layer [expr {$x - $half}] $y [expr {$x + $half}] $ty
+            if {$layer eq "m4"} { lappend ::m4_used [list $x $y $ty] }
             via_at [expr {$layer eq "m2" ? "via2" : "via3"}] $x $ty
             lappend xs $x
         }
@@ -478,29 +479,44 @@ proc draw_channel {band y0} {
     return [expr {$y0 + [u 0.1] + max(0, $index - 1) * [u $track_pitch] + [u 0.1]}]
 }
 
-# Tracks of one net in several channels meet on a vertical Metal4 spine at the right.
-proc draw_tracks {right} {
-    global tracks spine_pitch ports
-    set spine [expr {$right + [u 1.0]}]
+# Tracks of one net in several channels meet on a vertical Metal4 spine just right
+# of the net's last stub, clear of other spines and of the capacitor stubs.
+proc draw_tracks {} {
+    global tracks spine_pitch ports m4_used
     set half [expr {[u 0.2] / 2}]
     set reach [expr {[u 0.29] / 2}]
+
+    set wanted {}
     foreach net [dict keys $tracks] {
         set list [dict get $tracks $net]
-        set end_x {}
-        if {[llength $list] > 1} {
-            set end_x $spine
-            set ys {}
-            foreach track $list {
-                lassign $track band ty
-                via_at via3 $spine $ty
-                lappend ys $ty
-            }
-            paint_box m4 [expr {$spine - $half}] [tcl::mathfunc::min {*}$ys] [expr {$spine + $half}] [tcl::mathfunc::max {*}$ys]
-            set spine [expr {$spine + [u $spine_pitch]}]
-        }
+        if {[llength $list] < 2} { continue }
+        set x 0
+        set ys {}
         foreach track $list {
             lassign $track band ty x1 x2
-            if {$end_x ne ""} { set x2 [expr {max($x2, $end_x)}] }
+            set x [expr {max($x, $x2)}]
+            lappend ys $ty
+        }
+        lappend wanted [list $net [expr {$x + [u $spine_pitch]}] \
+            [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+    }
+    set spines {}
+    foreach item [lsort -integer -index 1 $wanted] {
+        lassign $item net x y1 y2
+        while {[m4_blocked $x $y1 $y2]} { incr x [u 0.1] }
+        lappend m4_used [list $x $y1 $y2]
+        dict set spines $net $x
+        foreach track [dict get $tracks $net] {
+            via_at via3 $x [lindex $track 1]
+        }
+        paint_box m4 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    }
+
+    foreach net [dict keys $tracks] {
+        set list [dict get $tracks $net]
+        foreach track $list {
+            lassign $track band ty x1 x2
+            if {[dict exists $spines $net]} { set x2 [expr {max($x2, [dict get $spines $net])}] }
             set x2 [expr {max($x2 + $reach, $x1 - $reach + [u 1.0])}]
             paint_box m3 [expr {$x1 - $reach}] [expr {$ty - $half}] $x2 [expr {$ty + $half}]
         }
@@ -511,6 +527,18 @@ proc draw_tracks {right} {
             port make
         }
     }
+}
+
+proc m4_blocked {x y1 y2} {
+    global m4_used spine_pitch
+    set margin [u 0.4]
+    foreach used $m4_used {
+        lassign $used ux uy1 uy2
+        if {abs($ux - $x) < [u $spine_pitch] && $y1 < $uy2 + $margin && $y2 > $uy1 - $margin} {
+            return 1
+        }
+    }
+    return 0
 }
 
 proc draw_cell {cell netlist out} {
@@ -538,8 +566,8 @@ proc draw_cell {cell netlist out} {
     }
     foreach kind {nmos pmos res cap} {
         set names [dict get $extra $kind]
-        for {set first 0} {$first < [llength $names]} {incr first 10} {
-            lappend rows [lrange $names $first [expr {$first + 9}]]
+        for {set first 0} {$first < [llength $names]} {incr first 6} {
+            lappend rows [lrange $names $first [expr {$first + 5}]]
         }
     }
 
@@ -553,10 +581,10 @@ proc draw_cell {cell netlist out} {
     set ::cell ${cell}_work
     load $::cell
     set ::marks {}
+    set ::m4_used {}
     set stubs {}
     set tracks {}
     set y [u 0.6]
-    set right 0
     set band 0
     foreach row $rows {
         incr band
@@ -564,10 +592,9 @@ proc draw_cell {cell netlist out} {
         set tie_top [draw_ties $band $kind $segments $top]
         if {$kind eq "pmos"} { draw_wells $segments $y $tie_top }
         set channel_top [draw_channel $band [expr {$tie_top + [u 0.6]}]]
-        set right [expr {max($right, $x)}]
         set y [expr {$channel_top + [u 1.4]}]
     }
-    draw_tracks $right
+    draw_tracks
 
     select top cell
     flatten $cell
