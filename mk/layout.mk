@@ -15,3 +15,18 @@ build/layout/%.gds: build/netlist/%.spice scripts/layout.tcl scripts/layout_mark
 		|| { grep '^layout:' $(@D)/$*.log; exit 1; }
 	@test -s $@ || { echo "Magic wrote no layout for $*"; exit 1; }
 	$(PYTHON_EXE) scripts/layout_marks.py $@ build/layout/$*.marks
+
+# datasheet figures of the drawn leaves (signoff's DRC stays the judge)
+.PHONY: layout-rules test-layout
+layout-rules: $(LAYOUTS)
+	@for cell in $(DRAWN); do \
+		echo "$$cell"; \
+		tclsh scripts/layout_rules.tcl build/layout/$$cell.gds || exit 1; \
+	done
+
+test-layout:
+	tclsh tests/layout_rules.test
+
+doc/plots/sense_amp_layout.png: $(LAYOUTS) doc/plots/sense_amp_layout.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/plots/sense_amp_layout.py -rd out=$@
+	@test -s $@ || { echo "KLayout wrote no $@"; exit 1; }
