@@ -1,0 +1,99 @@
+Sense amplifier layout
+======================
+
+The four leaves of the sense amplifier (colmux, sa_latch, trim_dac and cdu)
+are drawn by scripts/layout.tcl in Magic, with the kit's own device
+generators (sg13g2::sg13_lv_nmos, sg13_lv_pmos, rppd, rhigh and cap_cmim).
+Each leaf is one flat cell in build/layout/CELL.gds, made by `make layout`
+from the xschem netlist in build/netlist, so a new device size reaches the
+layout without an edit of the script.
+
+Floorplan
+---------
+
+Devices stand in rows, and every row has a routing channel above it. A
+transistor row carries a substrate or well tie strip between the devices
+and the channel, and PMOS devices with different bodies (P, N, VPRE and
+VDD in the cdu) get separate wells. Every net in a channel runs on its own
+straight Metal3 track. Sources, drains and gates reach their tracks by
+vertical Metal2 stubs; each gate bar is carried to a stub at the left of its
+device, so the stubs never cross. Capacitor plates reach their tracks by
+Metal4 stubs, from a Metal5 tab (bottom plate) and a TopMetal1 tab with
+TopVia1 (top plate). A net with tracks in several channels is joined by a
+vertical Metal4 spine placed just right of its last stub. Ports are labelled
+on their Metal3 tracks.
+
+The only knowledge of each cell in the script is its row order, which sets
+the matching:
+
+============ ==================================================================
+Cell         Matched rows, dummies at both ends
+============ ==================================================================
+sa_latch     input pair M1, M2 as ABBA halves
+trim_dac     DAC units MU0 to MU3 as 15 unit fingers, symmetric about MU0
+cdu          boosters MXP/MRP and MXN/MRN, followers MFP and MFN, shunts MSP and
+             MSN, copies MCP1, MCP2, MCN1, MCN2, cascodes MKP1 to MKN2, mirrors
+             MDP, MOP, MDN, MON and their cascodes
+============ ==================================================================
+
+A device split into parts (M1/a, M1/b) shares its fingers equally, and LVS
+merges the parts again. A dummy copies one part of its neighbour with every
+terminal on the row's body net, so LVS drops it as a shorted device. Devices
+that no row names are placed in extra rows of up to six devices, by type. A
+name in the plan that the netlist no longer holds is reported and left out.
+
+Magic writes the poly resistors without EXTBlock, and rhigh without nSD, so
+the script lists their boxes in build/layout/CELL.marks and
+scripts/layout_marks.py adds them to the GDS with the KLayout module.
+
+Results
+-------
+
+From `signoff run signoff/sense_amp.toml -j 2` on the layouts of this
+branch, every corner of the specification; the input resistance is
+simulated on the extracted cdu (capacitance only) with benches/rin_cdu.sp.
+
+============ ========= ========= ============ ====================
+Cell         DRC       LVS       Area (um2)   Wiring (fF, Magic)
+============ ========= ========= ============ ====================
+colmux       clean     match     559          109
+sa_latch     clean     match     488          96
+trim_dac     clean     match     3,692        263
+cdu          clean     match     44,363       1,628
+============ ========= ========= ============ ====================
+
+The input resistance of the extracted cdu with modelled column loads is 517
+to 711 ohm (worst at sf_hot) against the specification's 1 kohm. The
+testbench drives P and N through the drawn colmux, with 200 fF per bitline
+for the row load and the access-device junctions, and a 20 uA cell current
+on one side in the read and test states.
+
+`make layout-rules` prints two figures of each GDS for the datasheet, from
+scripts/layout_rules.tcl, and signoff's DRC stays the judge of both rules:
+
+============ ============================== ==================================
+Cell         Worst N+ to substrate tie (um)  Least spacing beside wide metal
+============ ============================== ==================================
+colmux       no N+ outside NWell             no wide metal
+sa_latch     2.70                            no wide metal
+trim_dac     2.74                            no wide metal
+cdu          4.70                            3.0 um (Metal5 capacitor plates)
+============ ============================== ==================================
+
+The limits are 20 um for LU.b, and 0.22 um (Metal1 over 0.3 um wide) or
+0.24 um (Metal2 to Metal5 over 0.39 um wide) over a parallel run above 1 um.
+
+The planted fault tests/faults/layout_dac_drain.patch sends the drain stub
+of one DAC unit part (MU1/b) to the VDD track. LVS on trim_dac catches it
+(22 PMOS in the layout against 21 in the schematic).
+
+`make doc/plots/sense_amp_layout.png` draws the four cells side by side
+(cdu, trim_dac, sa_latch, colmux from the left).
+
+Not done yet
+------------
+
+The cdu is large for its function, because the resistors stand upright and
+the capacitors sit in rows of their own. The models configuration
+(signoff/tinyreadpath.toml) does not use these layouts yet, and its benches
+still hold the estimated wire loads of these leaves.
