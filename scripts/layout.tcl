@@ -287,7 +287,7 @@ proc draw_row {band row devices y0} {
             set gate $body
             set source $body
         }
-        set finger [expr {round([number [dict get $params w]] * 1e6 / [dict get $device fingers] / 0.01) * 0.01}]
+        set finger [expr {round([number [dict get $params w]] * 1e6 / [dict get $device ng] / 0.01) * 0.01}]
         set length [expr {[number [dict get $params l]] * 1e6}]
         set geometry [generate $kind $finger $length $ng]
 
@@ -546,7 +546,14 @@ proc draw_cell {cell netlist out} {
     lassign [read_netlist $netlist] ports devices
     foreach name [dict keys $devices] {
         set params [dict get $devices $name params]
-        dict set devices $name fingers [expr {[dict exists $params ng] ? int([number [dict get $params ng]]) : 1}]
+        set ng [expr {[dict exists $params ng] ? int([number [dict get $params ng]]) : 1}]
+        set copies [expr {[dict exists $params m] ? int([number [dict get $params m]]) : 1}]
+        set kind [device_kind [dict get $devices $name model]]
+        if {$copies != 1 && ($kind eq "res" || $kind eq "cap")} {
+            error "$name: m = $copies on a [dict get $devices $name model] is not drawn"
+        }
+        dict set devices $name ng $ng
+        dict set devices $name fingers [expr {$ng * $copies}]
     }
 
     # rows of the plan, then the devices it leaves out
@@ -595,6 +602,16 @@ proc draw_cell {cell netlist out} {
         set y [expr {$channel_top + [u 1.4]}]
     }
     draw_tracks
+
+    # a port that reaches no device still gets its labelled pad
+    foreach port $ports {
+        if {[dict exists $tracks $port]} { continue }
+        puts stderr "layout: port $port of $cell reaches no device"
+        paint_box m3 [u 0.3] $y [u 1.3] [expr {$y + [u 0.2]}]
+        label $port c m3
+        port make
+        set y [expr {$y + [u 0.5]}]
+    }
 
     select top cell
     flatten $cell
