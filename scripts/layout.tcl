@@ -24,10 +24,10 @@ set plans {
         {dummy:MXP MXP/a MRP/a MRP/b MXP/b dummy:MXP dummy:MXN MXN/a MRN/a MRN/b MXN/b dummy:MXN}
         {dummy:MFP MFP/a MFP/b dummy:MFP dummy:MFN MFN/a MFN/b dummy:MFN}
         {dummy:MSP MSP/a MSN/a MSN/b MSP/b dummy:MSP}
-        {dummy:MCP1 MCP1 MCP2 MCN2 MCN1 dummy:MCP1}
+        {dummy:MCP1 MCP1/a MCP2/a MCN2/a MCN1/a MCN1/b MCN2/b MCP2/b MCP1/b dummy:MCP1}
         {dummy:MKP1 MKP1/a MKP2/a MKN1/a MKN2/a MKN2/b MKN1/b MKP2/b MKP1/b dummy:MKP1}
-        {dummy:MDP MDP MOP MON MDN dummy:MDP}
-        {dummy:MDPC MDPC MOPC MONC MDNC dummy:MDPC}
+        {dummy:MDP MDP/a MOP/a MON/a MDN/a MDN/b MON/b MOP/b MDP/b dummy:MDP}
+        {dummy:MDPC MDPC/a MOPC/a MONC/a MDNC/a MDNC/b MONC/b MOPC/b MDPC/b dummy:MDPC}
     }
 }
 
@@ -35,7 +35,6 @@ set plans {
 set grid 0.005
 set track_pitch 0.5
 set spine_pitch 0.6
-set stub_width 0.2
 set gate_stub_offset 0.4
 set device_gap 0.9
 set well_gap 1.6
@@ -116,7 +115,7 @@ proc generate {kind w l nf} {
     load $def
     set magfile [file join $::scratch_dir $def.mag]
     save $magfile
-    set geometry [read_mag $magfile]
+    set geometry [mos_geometry [read_rects $magfile]]
     dict set geometry def $def
     dict set generated $key $geometry
     return $geometry
@@ -147,8 +146,6 @@ proc generate_other {model w l} {
         dict set geometry bottom [bounds [dict get $rects metal5]]
         dict set geometry plate [bounds [dict get $rects mimcap]]
     } else {
-        set body [expr {[dict exists $rects ppolyres] ? "ppolyres" : "xpolyres"}]
-        dict set geometry body [bounds [dict get $rects $body]]
         dict set geometry ends [lsort -integer -index 1 [dict get $rects polycont]]
         dict set geometry outline [bounds [dict get $rects poly]]
     }
@@ -174,18 +171,7 @@ proc read_rects {path} {
     return $rects
 }
 
-proc read_mag {path} {
-    set file [open $path]
-    set layer ""
-    set rects {}
-    foreach line [split [read $file] "\n"] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
-            dict lappend rects $layer [list $x1 $y1 $x2 $y2]
-        }
-    }
-    close $file
-
+proc mos_geometry {rects} {
     set contact [expr {[dict exists $rects ndiffc] ? "ndiffc" : "pdiffc"}]
     set diffusion [expr {$contact eq "ndiffc" ? "ndiff" : "pdiff"}]
     set strips [lsort -integer -index 0 [dict get $rects $contact]]
