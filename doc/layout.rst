@@ -15,7 +15,8 @@ Devices stand in rows, and every row has a routing channel above it. A
 transistor row carries a substrate or well tie strip between the devices
 and the channel, and PMOS devices with different bodies (P, N, VPRE and
 VDD in the cdu) get separate wells. Every net in a channel runs on its own
-straight Metal3 track. Sources, drains and gates reach their tracks by
+straight Metal3 track, at a pitch of 0.8 um, and the nets with the most stubs
+take the tracks nearest the row. Sources, drains and gates reach their tracks by
 vertical Metal2 stubs; each gate bar is carried to a stub at the left of its
 device, so the stubs never cross. Capacitor plates reach their tracks by
 Metal4 stubs, from a Metal5 tab (bottom plate) and a TopMetal1 tab with

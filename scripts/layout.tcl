@@ -26,15 +26,18 @@ set plans {
         {dummy:MSP MSP/a MSN/a MSN/b MSP/b dummy:MSP}
         {dummy:MCP1 MCP1/a MCP2/a MCN2/a MCN1/a MCN1/b MCN2/b MCP2/b MCP1/b dummy:MCP1}
         {dummy:MKP1 MKP1/a MKP2/a MKN1/a MKN2/a MKN2/b MKN1/b MKP2/b MKP1/b dummy:MKP1}
-        {dummy:MDP MDP/a MOP/a MON/a MDN/a MDN/b MON/b MOP/b MDP/b dummy:MDP}
+        {MRZP MEQP MRBP}
+        {MRZN MEQ MRBN}
         {dummy:MDPC MDPC/a MOPC/a MONC/a MDNC/a MDNC/b MONC/b MOPC/b MDPC/b dummy:MDPC}
+        {dummy:MDP MDP/a MOP/a MON/a MDN/a MDN/b MON/b MOP/b MDP/b dummy:MDP}
+        {RNP RNN}
     }
 }
 
 # grid and spacings, um
 set grid 0.005
-set track_pitch 0.5
-set spine_pitch 0.6
+set track_pitch 0.8
+set spine_pitch 1.0
 set gate_stub_offset 0.4
 set device_gap 0.9
 set well_gap 1.6
@@ -212,7 +215,7 @@ proc via_at {kind x y} {
     }
 }
 
-# Every stub is a vertical Metal2 strip that ends on its net's Metal3 track.
+# Every stub is a vertical strip (Metal2, or Metal4 from a capacitor) that ends on its net's Metal3 track.
 proc add_stub {band net x y {layer m2}} {
     global stubs
     dict lappend stubs $band [list $net $x $y $layer]
@@ -441,10 +444,14 @@ proc draw_wells {segments bottom top} {
 # Metal3 tracks in the channel above each row, one per net
 proc draw_channel {band y0} {
     global stubs track_pitch tracks
-    set nets {}
+    # nets with the most stubs take the tracks nearest the row, so that stubs stay short
+    set counts {}
     foreach stub [dict get $stubs $band] {
-        lassign $stub net x y layer
-        if {$net ni $nets} { lappend nets $net }
+        dict incr counts [lindex $stub 0]
+    }
+    set nets {}
+    foreach {net count} [lsort -stride 2 -index 1 -integer -decreasing $counts] {
+        lappend nets $net
     }
     set index 0
     foreach net $nets {
