@@ -21,8 +21,12 @@ set plans {
         {MIN0 MIN1 MIN2 MIN3 MHIN MK MYK}
     }
     cdu {
-        {dummy:MXP MXP/a MRP/a MRP/b MXP/b dummy:MXP dummy:MXN MXN/a MRN/a MRN/b MXN/b dummy:MXN}
+        {MTP dummy:MXP MXP/a MRP/a MRP/b MXP/b dummy:MXP dummy:MXN MXN/a MRN/a MRN/b MXN/b dummy:MXN MTN}
+        {MLOP MLDP MLDN MLON}
+        {MSOP MSDP MSDN MSON}
+        {MCOP MCDP MCDN MCON}
         {dummy:MFP MFP/a MFP/b dummy:MFP dummy:MFN MFN/a MFN/b dummy:MFN}
+        {MIP MIN}
         {dummy:MSP MSP/a MSN/a MSN/b MSP/b dummy:MSP}
         {dummy:MCP1 MCP1/a MCP2/a MCN2/a MCN1/a MCN1/b MCN2/b MCP2/b MCP1/b dummy:MCP1}
         {dummy:MKP1 MKP1/a MKP2/a MKN1/a MKN2/a MKN2/b MKN1/b MKP2/b MKP1/b dummy:MKP1}
