@@ -160,3 +160,122 @@ A second reading of the plan found four more cases.
      - The stability bench runs the read and test-mode states with the word
        line low and high.
      - stability
+
+Review of the first cut
+-----------------------
+
+The first whole column group (schematic, five corners, 40 samples) was
+reviewed from its netlists, waveforms and logs, and the plan was then read
+once more. Each case below comes from a measured figure. The figures that
+the fixes reach are in the README's results table and in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - Without mismatch, test mode read the offset about 1.2 uA higher than
+       read mode, so the search ended at code 6 and left -1.6 uA on a
+       matched part.
+     - blocks
+     - The bench's cell currents flow from word-line rise as a cell's do,
+       DWL rises with the cycle start, and the dummy stacks are sized so
+       that the DWL edge puts the same charge on the dummy lines as a word
+       line does (doc/failures/trim_mode_difference.rst).
+     - trim at tt without mismatch (`--samples 0`); the bench prints each
+       sample's nominal residual
+   * - R15
+     - The single-ended DAC drifted with the code over supply and
+       temperature, and its dump moved the VZREF buffer.
+     - blocks
+     - Differential DAC: identical PMOS units in strong inversion steered
+       between Z and ZB, equal NMOS sinks on Z and ZB, no VZREF port, HALF
+       made of two half units (doc/failures/trim_dac_single_ended.rst).
+     - trim (40 samples, each at 1.2 V, 27 C and the four extremes)
+   * - R16
+     - Untrimmed offset with a sigma near 4 uA from short shunt, copy and
+       mirror devices.
+     - blocks
+     - An offset budget per device group (doc/offset_budget.rst) and the
+       CDU resized against it.
+     - trim (offset_untrimmed_ua, 40 samples)
+   * - R17
+     - The bitlines ended precharge 45 to 85 mV below the clamp.
+     - blocks
+     - VPRE comes from a replica input cell at the clamp level with a 24:1
+       recharge shunt (doc/failures/vpre_recharge.rst); the replica
+       bitlines precharge as the columns do.
+     - access (precharge_error_mv, an own row at most 5 mV)
+   * - R18
+     - The access bench never read right after a write, nor with the other
+       columns holding opposite data.
+     - blocks
+     - The access bench writes the opposite value to another row of the
+       same column before each read, with the other columns holding
+       opposite data.
+     - access
+   * - R19
+     - Slow current settling at Z and a latch with little overdrive at
+       the Z common mode.
+     - blocks
+     - A charge budget for Z - ZB at the strobe (doc/charge_budget.rst)
+       and an earlier strobe at one fixed delay.
+     - access; checkerboard at ss_cold
+   * - R20
+     - Supply current 454 uA at tt against 400 uA.
+     - blocks
+     - Less bias in the CDU's bias and booster branches, colctl drivers
+       sized to their loads; the current bench prints the split by block.
+     - current
+   * - R21
+     - CDU devices out of saturation at ff_hot and sf_hot.
+     - blocks
+     - The mirror cascodes get their own bias branch, with no resistor in
+       the mirror path (doc/failures/mirror_headroom.rst); an own row holds
+       every CDU and DAC current device to 50 mV of saturation margin.
+     - rin (sat_margin_mv, rows saturation_margin and
+       saturation_margin_tt_extremes)
+   * - R22
+     - The ss_cold checkerboard ran 21 minutes and reached signoff's
+       30-minute limit beside other load.
+     - blocks the CI aim
+     - The checkerboard's time step was profiled and its run cut below
+       8 minutes.
+     - CPU table in the README
+   * - R23
+     - The precharge release kicked the bitlines up by 59 mV at tt.
+     - blocks
+     - Each precharge cell has half-size dummy switches on both lines,
+       driven by a local inverter of PRE_N
+       (doc/failures/precharge_release_kick.rst).
+     - access (precharge_error_mv at the mux opening)
+   * - R24
+     - Z within 10 % 0.3 ns after the mux opens needs three times the
+       input bias.
+     - blocks
+     - A charge budget instead, the mirror cascode bias outside the signal
+       path, and the mux and ZRST released sooner after CLK.
+     - access; checkerboard at ss_cold
+   * - R25
+     - The slow reads of 0 at ss_cold came from the set-reset stage.
+     - blocks
+     - One equal pull-up and pull-down on each output, driven from the
+       StrongARM outputs (doc/failures/latch_set_reset_stage.rst).
+     - checkerboard at ss_cold
+   * - R26
+     - An untrimmed sigma of 2 uA does not close 1.5 uA at 100 C.
+     - blocks
+     - A residual budget first, with the untrimmed sigma derived from it
+       (doc/offset_budget.rst).
+     - trim
+   * - R27
+     - The 100 CPU-minute budget did not close.
+     - blocks the CI aim
+     - Each trim bisection searches a window around its predicted point,
+       the checkerboard runs faster, and the faults aim at short benches.
+     - CPU table in the README
