@@ -2,9 +2,9 @@
 // caught in latches that are open while CLK is low, so the pins may change
 // right after the rising edge. While CLK is high the addressed mux input
 // (read), the dummy pair (test) or the write select (write) is on, and while
-// CLK is low the bitlines precharge and Z is reset. A delayed copy of CLK
-// makes every access input turn on after precharge is off and turn off before
-// precharge is on again.
+// CLK is low the bitlines precharge and Z is reset. Each access input is
+// gated by PRE_N, so it turns on only after precharge is off, and a delayed
+// copy of CLK keeps precharge off until the access inputs have turned off.
 module colctl (
     input  logic       CLK,
     input  logic [1:0] COL,
@@ -49,13 +49,10 @@ module colctl (
         end
     end
 
-    // The delayed clock keeps every access input off until PRE_N is high and
-    // keeps precharge off until the access inputs have turned off. A buffer
-    // is enough for both, since each access gate has one more stage than the
-    // precharge gate. A delay cell here held the mux and the Z reset 0.3 ns
-    // longer at ss_cold, which the strobe could not spare.
+    // The delayed clock holds precharge on until the access inputs have
+    // turned off after CLK falls.
     logic clock_delayed;
-    (* keep *) sg13g2_buf_2 u_delay (.A(CLK), .X(clock_delayed));
+    (* keep *) sg13g2_buf_1 u_delay (.A(CLK), .X(clock_delayed));
 
     // Output gates and drivers are placed by hand because abc folds the
     // decode into slow OR4 gates on the clock path.
@@ -63,30 +60,34 @@ module colctl (
     (* keep *) sg13g2_nor2_2 u_pre_gate (.A(CLK), .B(clock_delayed), .Y(precharge));
     (* keep *) sg13g2_inv_8  u_pre_drv  (.A(precharge), .Y(PRE_N));
 
-    logic [3:0] select_n, write_n;
+    // The mux input, the dummy pair and the Z reset take PRE_N itself as a
+    // gate input, so each turns on one gate after the precharge devices are
+    // off, at every corner. A parallel delayed clock opened the mux 0.15 ns
+    // after the release, and the bitlines drooped by 30 mV under the word
+    // line meanwhile. CLK turns them off again before precharge resumes.
+    logic [3:0] read_clock, write_n;
     for (genvar i = 0; i < 4; i++) begin : g_column
-        (* keep *) sg13g2_nand3_1 u_sel_gate  (.A(CLK), .B(clock_delayed), .C(read_enable[i]), .Y(select_n[i]));
-        (* keep *) sg13g2_buf_2   u_sel_drv   (.A(select_n[i]), .X(SEL_N[i]));
+        (* keep *) sg13g2_and2_1  u_sel_clock (.A(CLK), .B(read_enable[i]), .X(read_clock[i]));
+        (* keep *) sg13g2_nand2_2 u_sel_gate  (.A(PRE_N), .B(read_clock[i]), .Y(SEL_N[i]));
         (* keep *) sg13g2_nand3_1 u_wsel_gate (.A(CLK), .B(clock_delayed), .C(write_enable[i]), .Y(write_n[i]));
         (* keep *) sg13g2_inv_2   u_wsel_drv  (.A(write_n[i]), .Y(WSEL[i]));
     end
 
-    logic test_select_n;
-    (* keep *) sg13g2_nand3_1 u_tsel_gate (.A(CLK), .B(clock_delayed), .C(test_read), .Y(test_select_n));
-    (* keep *) sg13g2_buf_2   u_tsel_drv  (.A(test_select_n), .X(TSEL_N));
+    logic test_clock;
+    (* keep *) sg13g2_and2_1  u_tsel_clock (.A(CLK), .B(test_read), .X(test_clock));
+    (* keep *) sg13g2_nand2_2 u_tsel_gate  (.A(PRE_N), .B(test_clock), .Y(TSEL_N));
 
     // The dummy word line follows CLK like a row word line.
     logic dummy_n;
     (* keep *) sg13g2_nand2_1 u_dwl_gate (.A(CLK), .B(test_read), .Y(dummy_n));
     (* keep *) sg13g2_inv_2   u_dwl_drv  (.A(dummy_n), .Y(DWL));
 
-    // Z reset is set together with the mux turning off and released together
-    // with the mux turning on, so Z integrates no offset current before the
-    // cell current can arrive. CLK in the gate sets it at once when CLK falls,
-    // before the write latch opens.
-    logic reset_z;
-    (* keep *) sg13g2_nand3_1 u_zrst_gate (.A(CLK), .B(clock_delayed), .C(sense), .Y(reset_z));
-    (* keep *) sg13g2_buf_2   u_zrst_drv  (.A(reset_z), .X(ZRST));
+    // Z reset is released with the mux input and set again when CLK falls,
+    // before the write latch opens, so Z integrates no current before the
+    // cell current can arrive.
+    logic sense_clock;
+    (* keep *) sg13g2_and2_1  u_zrst_clock (.A(CLK), .B(sense), .X(sense_clock));
+    (* keep *) sg13g2_nand2_2 u_zrst_gate  (.A(PRE_N), .B(sense_clock), .Y(ZRST));
 
     logic strobe_n;
     (* keep *) sg13g2_nand3_1 u_saei_gate (.A(SAE), .B(CLK), .C(sense), .Y(strobe_n));

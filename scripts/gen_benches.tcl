@@ -6,7 +6,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set period 4e-9
 set start 4e-9
 set edge 50e-12
-set sae_delay 1.4e-9
+set sae_delay 1.2e-9
 set input_lag 0.3e-9
 
 # Six digits, since four merged the 50 ps edges after 100 ns into steps of
