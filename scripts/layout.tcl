@@ -11,14 +11,16 @@ set plans {
     }
     sa_latch {
         {dummy:M1 M1/a M2/a M2/b M1/b dummy:M1}
-        {M0 M3 M4 M11 M12 M15 M16}
-        {M5 M6 M7 M8 M9 M10 M13 M14}
+        {M0 M3 M4 M18 M20 M11 M12 M15 M16}
+        {M5 M6 M7 M8 M17 M19 M9 M10 M13 M14}
     }
     trim_dac {
         {dummy:MU3 MU3/a MU2/a MU3/b MU1/a MU3/c MU2/b MU3/d MU0 MU3/e MU2/c MU3/f MU1/b MU3/g MU2/d MU3/h dummy:MU3}
-        {MZ0 MZ1 MZ2 MZ3 MZH MD0 MD1 MD2 MD3 MDH}
-        {MUH MIP0 MIP1 MIP2 MIP3 MHIP MYZ}
-        {MIN0 MIN1 MIN2 MIN3 MHIN MK MYK}
+        {dummy:MHA MHA MHB dummy:MHB}
+        {MZ3 MZ2 MZ1 MZ0 MHAZ MHBZ MHBB MHAB MB0 MB1 MB2 MB3}
+        {MIP0 MIP1 MIP2 MIP3 MHIP}
+        {MIN0 MIN1 MIN2 MIN3 MHIN}
+        {dummy:MKZ MKZ MKB dummy:MKB}
     }
     cdu {
         {MTP dummy:MXP MXP/a MRP/a MRP/b MXP/b dummy:MXP dummy:MXN MXN/a MRN/a MRN/b MXN/b dummy:MXN MTN}
@@ -26,15 +28,16 @@ set plans {
         {MSOP MSDP MSDN MSON}
         {MCOP MCDP MCDN MCON}
         {dummy:MFP MFP/a MFP/b dummy:MFP dummy:MFN MFN/a MFN/b dummy:MFN}
-        {MIP MIN}
+        {dummy:MIP MIP/a MIN/a MIN/b MIP/b dummy:MIP}
         {dummy:MSP MSP/a MSN/a MSN/b MSP/b dummy:MSP}
         {dummy:MCP1 MCP1/a MCP2/a MCN2/a MCN1/a MCN1/b MCN2/b MCP2/b MCP1/b dummy:MCP1}
         {dummy:MKP1 MKP1/a MKP2/a MKN1/a MKN2/a MKN2/b MKN1/b MKP2/b MKP1/b dummy:MKP1}
         {MRZP MEQP MRBP}
         {MRZN MEQ MRBN}
-        {dummy:MDPC MDPC/a MOPC/a MONC/a MDNC/a MDNC/b MONC/b MOPC/b MDPC/b dummy:MDPC}
+        {dummy:MOPC MOPC/a MONC/a MONC/b MOPC/b dummy:MOPC}
         {dummy:MDP MDP/a MOP/a MON/a MDN/a MDN/b MON/b MOP/b MDP/b dummy:MDP}
-        {RNP RNN}
+        {MTR dummy:MXR MXR/a MRR/a MRR/b MXR/b dummy:MXR MTZ MXZ MRZ}
+        {MLOR MLDR MLDZ MLOZ}
     }
 }
 
@@ -247,6 +250,14 @@ proc expand_row {row devices} {
     return $placed
 }
 
+proc row_has_devices {row devices} {
+    foreach entry $row {
+        regexp {^(?:dummy:)?([^/]+)} $entry -> name
+        if {[dict exists $devices $name]} { return 1 }
+    }
+    return 0
+}
+
 proc draw_row {band row devices y0} {
     global device_gap gate_stub_offset well_gap
     set x [u 0.3]
@@ -273,8 +284,7 @@ proc draw_row {band row devices y0} {
         }
         lassign [dict get $device nets] drain gate source body
         set ng [dict get $device fingers]
-        if {$ng % $count != 0} { error "$name has $ng fingers, not divisible into $count parts" }
-        set ng [expr {$ng / $count}]
+        set ng [part_fingers $name $role $ng $count]
         if {$role eq "dummy"} {
             set drain $body
             set gate $body
@@ -410,6 +420,20 @@ proc place_cap {band device x y0} {
     sg13g2::via4_draw
     add_stub $band $top_plate $via_x $via_y m4
     return [list [expr {$x2 + [u 3.0]}] [expr {$via_y + [u 0.9]}]]
+}
+
+# A size change can leave fingers that do not share out evenly. The first
+# parts then take one more each, so the row still draws and LVS still merges.
+proc part_fingers {name role ng count} {
+    global parts_drawn
+    if {$ng < $count} { error "$name has $ng fingers, fewer than its $count parts" }
+    set share [expr {$ng / $count}]
+    if {$role ne "part"} { return [expr {$role eq "whole" ? $ng : $share}] }
+    set index [dict incr parts_drawn $name]
+    if {$index == 1 && $ng % $count != 0} {
+        puts stderr "layout: $name has $ng fingers, shared unevenly over $count parts"
+    }
+    return [expr {$share + ($index <= $ng % $count ? 1 : 0)}]
 }
 
 proc part_count {name} {
@@ -576,6 +600,7 @@ proc draw_cell {cell netlist out} {
     }
 
     set row_parts {}
+    set ::parts_drawn {}
     foreach row $rows {
         foreach entry $row {
             if {[regexp {^([^:/]+)/} $entry -> name]} { dict incr row_parts $name }
@@ -591,6 +616,10 @@ proc draw_cell {cell netlist out} {
     set y [u 0.6]
     set band 0
     foreach row $rows {
+        if {![row_has_devices $row $devices]} {
+            puts stderr "layout: no device of row {$row} is in the netlist"
+            continue
+        }
         incr band
         lassign [draw_row $band $row $devices $y] kind segments top x
         set tie_top [draw_ties $band $kind $segments $top]
