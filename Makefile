@@ -6,7 +6,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := benches/access.sp benches/checkerboard.sp benches/current.sp
 
 .PHONY: all netlists generated test test-tcl signoff read plots clean
-all: netlists logic generated
+all: netlists logic generated layout
 
 include mk/logic.mk
 include mk/layout.mk
@@ -36,7 +36,7 @@ $(BENCHES) &: scripts/gen_benches.tcl
 
 test: all test-tcl signoff
 
-test-tcl: test-logic
+test-tcl: test-logic test-layout
 	tclsh tests/measure.test
 	tclsh tests/trim.test
 

@@ -1,4 +1,5 @@
 # drawn leaves of the sense amplifier, from their netlists
+PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN   := colmux sa_latch trim_dac cdu
 LAYOUTS := $(patsubst %,build/layout/%.gds,$(DRAWN))

@@ -124,5 +124,7 @@ test hierarchy-refused {a cell reference fails instead of being skipped} -body {
     rules::report $path
 } -returnCodes error -match glob -result {*hierarchy*}
 
+# cleanupTests clears the counts, so read them first
+set failed $::tcltest::numTests(Failed)
 cleanupTests
-if {$::tcltest::numTests(Failed) > 0} { exit 1 }
+if {$failed > 0} { exit 1 }
