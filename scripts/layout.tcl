@@ -18,11 +18,12 @@ set plans {
         {dummy:MU3 MU3/a MU2/a MU3/b MU1/a MU3/c MU2/b MU3/d MU0 MU3/e MU2/c MU3/f MU1/b MU3/g MU2/d MU3/h dummy:MU3}
         {dummy:MHA MHA MHB dummy:MHB}
         {MZ3 MZ2 MZ1 MZ0 MHAZ MHBZ MHBB MHAB MB0 MB1 MB2 MB3}
+        {dummy:MKZ MKZ MKB dummy:MKB}
         {MIP0 MIP1 MIP2 MIP3 MHIP}
         {MIN0 MIN1 MIN2 MIN3 MHIN}
-        {dummy:MKZ MKZ MKB dummy:MKB}
     }
     cdu {
+        {CBP CBN}
         {MTP dummy:MXP MXP/a MRP/a MRP/b MXP/b dummy:MXP dummy:MXN MXN/a MRN/a MRN/b MXN/b dummy:MXN MTN}
         {MLOP MLDP MLDN MLON}
         {MSOP MSDP MSDN MSON}
@@ -31,9 +32,10 @@ set plans {
         {dummy:MIP MIP/a MIN/a MIN/b MIP/b dummy:MIP}
         {dummy:MSP MSP/a MSN/a MSN/b MSP/b dummy:MSP}
         {dummy:MCP1 MCP1/a MCP2/a MCN2/a MCN1/a MCN1/b MCN2/b MCP2/b MCP1/b dummy:MCP1}
+        {CAP CAN}
         {dummy:MKP1 MKP1/a MKP2/a MKN1/a MKN2/a MKN2/b MKN1/b MKP2/b MKP1/b dummy:MKP1}
-        {MRZP MEQP MRBP}
-        {MRZN MEQ MRBN}
+        {MZI1 MRZP MEQP MRBP}
+        {MZI2 MRZN MEQ MRBN}
         {dummy:MOPC MOPC/a MONC/a MONC/b MOPC/b dummy:MOPC}
         {dummy:MDP MDP/a MOP/a MON/a MDN/a MDN/b MON/b MOP/b MDP/b dummy:MDP}
         {MTR dummy:MXR MXR/a MRR/a MRR/b MXR/b dummy:MXR MTZ MXZ MRZ}
@@ -41,10 +43,25 @@ set plans {
     }
 }
 
+# Quiet nets take the tracks nearest their rows, in this order, each with a
+# supply or bias track above it where the channel has one. Z beside ZB would
+# couple the two sides at twice the swing, and a switching track beside one
+# side alone kicks the pair apart. Their spines keep a wider clearance too.
+set quiet {
+    sa_latch {INP INN}
+    trim_dac {Z ZB}
+    cdu {Z ZB P N AP AN SGP SGN}
+}
+set steady {VDD VSS VZREF VBP VBN VCP VNC VCLR IBIAS}
+set clocks {
+    cdu {ZRST ZRSTB}
+}
+
 # grid and spacings, um
 set grid 0.005
 set track_pitch 0.8
 set spine_pitch 1.0
+set quiet_pitch 3.0
 set gate_stub_offset 0.4
 set device_gap 0.9
 set well_gap 1.6
@@ -477,9 +494,39 @@ proc draw_channel {band y0} {
     foreach stub [dict get $stubs $band] {
         dict incr counts [lindex $stub 0]
     }
+    set ranked [lsort -stride 2 -index 1 -integer -decreasing $counts]
+    set steady {}
+    foreach {net count} $ranked {
+        if {$net in $::steady && $net ni $::quiet_nets} { lappend steady $net }
+    }
+    # A pair swaps sides from one of its channels to the next, so both halves
+    # get the same stub lengths. Channels with a reset clock keep the first
+    # order, so the complementary clocks kick both halves alike.
+    set clocked 0
+    foreach net $::clock_nets {
+        if {[dict exists $counts $net]} { set clocked 1 }
+    }
+    set order {}
+    foreach {first second} $::quiet_nets {
+        if {![dict exists $counts $first] && ![dict exists $counts $second]} { continue }
+        if {!$clocked} { dict incr ::pair_channels $first }
+        if {!$clocked && [dict get $::pair_channels $first] % 2 == 0} {
+            lappend order $second $first
+        } else {
+            lappend order $first $second
+        }
+    }
     set nets {}
-    foreach {net count} [lsort -stride 2 -index 1 -integer -decreasing $counts] {
+    foreach net $order {
+        if {![dict exists $counts $net]} { continue }
         lappend nets $net
+        if {[llength $steady]} {
+            set steady [lassign $steady shield]
+            lappend nets $shield
+        }
+    }
+    foreach {net count} $ranked {
+        if {$net ni $nets} { lappend nets $net }
     }
     set index 0
     foreach net $nets {
@@ -490,7 +537,7 @@ proc draw_channel {band y0} {
             if {$stub_net ne $net} { continue }
             set half [expr {[u 0.2] / 2}]
             paint_box $layer [expr {$x - $half}] $y [expr {$x + $half}] $ty
-            if {$layer eq "m4"} { lappend ::m4_used [list $x $y $ty] }
+            if {$layer eq "m4"} { lappend ::m4_used [list $x $y $ty $net] }
             via_at [expr {$layer eq "m2" ? "via2" : "via3"}] $x $ty
             lappend xs $x
         }
@@ -500,10 +547,11 @@ proc draw_channel {band y0} {
     return [expr {$y0 + [u 0.1] + max(0, $index - 1) * [u $track_pitch] + [u 0.1]}]
 }
 
-# Tracks of one net in several channels meet on a vertical Metal4 spine just right
-# of the net's last stub, clear of other spines and of the capacitor stubs.
+# Tracks of one net in several channels meet on a vertical Metal4 spine, placed
+# where the tracks need the least extension and clear of other spines and of the
+# capacitor stubs.
 proc draw_tracks {} {
-    global tracks spine_pitch ports m4_used
+    global tracks ports m4_used
     set half [expr {[u 0.2] / 2}]
     set reach [expr {[u 0.29] / 2}]
 
@@ -511,21 +559,35 @@ proc draw_tracks {} {
     foreach net [dict keys $tracks] {
         set list [dict get $tracks $net]
         if {[llength $list] < 2} { continue }
-        set x 0
         set ys {}
+        set ends {}
         foreach track $list {
             lassign $track band ty x1 x2
-            set x [expr {max($x, $x2)}]
             lappend ys $ty
+            lappend ends $x1 $x2
         }
-        lappend wanted [list $net [expr {$x + [u $spine_pitch]}] \
-            [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+        set best ""
+        foreach x $ends {
+            set cost 0
+            foreach track $list {
+                lassign $track band ty x1 x2
+                set cost [expr {$cost + max(0, $x1 - $x, $x - $x2)}]
+            }
+            if {$best eq "" || $cost < $best_cost} {
+                set best $x
+                set best_cost $cost
+            }
+        }
+        lappend wanted [list $net $best [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
     }
     set spines {}
     foreach item [lsort -integer -index 1 $wanted] {
-        lassign $item net x y1 y2
-        while {[m4_blocked $x $y1 $y2]} { incr x [u 0.1] }
-        lappend m4_used [list $x $y1 $y2]
+        lassign $item net wanted_x y1 y2
+        set x $wanted_x
+        for {set step 1} {[m4_blocked $net $x $y1 $y2]} {incr step} {
+            set x [expr {$wanted_x + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * [u 0.1]}]
+        }
+        lappend m4_used [list $x $y1 $y2 $net]
         dict set spines $net $x
         foreach track [dict get $tracks $net] {
             via_at via3 $x [lindex $track 1]
@@ -537,7 +599,10 @@ proc draw_tracks {} {
         set list [dict get $tracks $net]
         foreach track $list {
             lassign $track band ty x1 x2
-            if {[dict exists $spines $net]} { set x2 [expr {max($x2, [dict get $spines $net])}] }
+            if {[dict exists $spines $net]} {
+                set x1 [expr {min($x1, [dict get $spines $net])}]
+                set x2 [expr {max($x2, [dict get $spines $net])}]
+            }
             set x2 [expr {max($x2 + $reach, $x1 - $reach + [u 1.0])}]
             paint_box m3 [expr {$x1 - $reach}] [expr {$ty - $half}] $x2 [expr {$ty + $half}]
         }
@@ -550,12 +615,13 @@ proc draw_tracks {} {
     }
 }
 
-proc m4_blocked {x y1 y2} {
-    global m4_used spine_pitch
+proc m4_blocked {net x y1 y2} {
+    global m4_used spine_pitch quiet_pitch quiet_nets
     set margin [u 0.4]
     foreach used $m4_used {
-        lassign $used ux uy1 uy2
-        if {abs($ux - $x) < [u $spine_pitch] && $y1 < $uy2 + $margin && $y2 > $uy1 - $margin} {
+        lassign $used ux uy1 uy2 other
+        set pitch [expr {$net in $quiet_nets || $other in $quiet_nets ? $quiet_pitch : $spine_pitch}]
+        if {abs($ux - $x) < [u $pitch] && $y1 < $uy2 + $margin && $y2 > $uy1 - $margin} {
             return 1
         }
     }
@@ -611,6 +677,9 @@ proc draw_cell {cell netlist out} {
     load $::cell
     set ::marks {}
     set ::m4_used {}
+    set ::pair_channels {}
+    set ::clock_nets [expr {[dict exists $::clocks $cell] ? [dict get $::clocks $cell] : {}}]
+    set ::quiet_nets [expr {[dict exists $::quiet $cell] ? [dict get $::quiet $cell] : {}}]
     set stubs {}
     set tracks {}
     set y [u 0.6]
