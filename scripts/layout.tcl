@@ -327,7 +327,15 @@ proc draw_row {band row devices y0} {
         getcell [dict get $geometry def] child 0 0 parent $cx $cy
         select clear
 
-        # source and drain stubs, drains on even strips
+        # Source and drain stubs, drains on the outer (even) strips. A quiet drain
+        # takes the inner strips instead, each shared by two fingers, so that
+        # its junction is about half as large.
+        set outer $drain
+        set inner $source
+        if {$drain in $::quiet_nets && $source ni $::quiet_nets} {
+            set outer $source
+            set inner $drain
+        }
         set index 0
         set vias [dict get $geometry vias]
         foreach strip [dict get $geometry strips] {
@@ -341,7 +349,7 @@ proc draw_row {band row devices y0} {
                 paint_box m1 [expr {$cx + $sx1 - [u 0.07]}] [expr {$cy + $sy2 - [u 0.45]}] \
                     [expr {$cx + $sx2 + [u 0.07]}] [expr {$cy + $sy2}]
             }
-            add_stub $band [expr {$index % 2 == 0 ? $drain : $source}] $sx [expr {$cy + $sy1}]
+            add_stub $band [expr {$index % 2 == 0 ? $outer : $inner}] $sx [expr {$cy + $sy1}]
             incr index
         }
 
