@@ -5,7 +5,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := benches/access.sp benches/checkerboard.sp benches/current.sp
 
-.PHONY: all netlists generated test test-tcl signoff read plots clean
+.PHONY: all netlists generated test test-tcl headroom signoff read plots clean
 all: netlists logic generated layout
 
 include mk/logic.mk
@@ -34,7 +34,25 @@ spice/array.spice: scripts/gen_array.tcl
 $(BENCHES) &: scripts/gen_benches.tcl
 	tclsh $<
 
-test: all test-tcl signoff
+test: all test-tcl headroom signoff
+
+# Saturation margin of the CDU and DAC devices on the schematic netlists. The
+# headroom bench reads each device's operating point by name, and an extracted
+# cell's devices are renumbered, so signoff run can't measure it on the drawn
+# leaves (signoff/pending); this target stands in. A missed margin is printed;
+# a corner that gives no figure fails.
+CORNERS := tt ss_cold ff_hot sf_hot fs_cold
+headroom: all
+	@mkdir -p build/headroom
+	@for corner in $(CORNERS); do \
+		signoff sim signoff/tinyreadpath.toml headroom --schematic --corner $$corner \
+			--out build/headroom/$$corner -j 5 > build/headroom/$$corner.log 2>&1; \
+		grep -q "^headroom $$corner: sat_margin_mv=" build/headroom/$$corner.log \
+			|| { cat build/headroom/$$corner.log; echo "headroom: no figure at $$corner"; exit 1; }; \
+		! grep -q "not measured\|gave no value" build/headroom/$$corner.log \
+			|| { cat build/headroom/$$corner.log; echo "headroom: a run at $$corner gave no figure"; exit 1; }; \
+		grep "^headroom $$corner\|^row " build/headroom/$$corner.log; \
+	done
 
 test-tcl: test-logic test-layout
 	tclsh tests/measure.test

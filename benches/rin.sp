@@ -86,62 +86,6 @@ set vddval = "$&vddv"
 setplot const
 let rinmax = 0
 
-* Saturation margin of every CDU and DAC current device in the read and test
-* states. Switches, inverters, diodes and the triode device of the cascode bias
-* are left out.
-set ncdu = ( mb0 mb1 mb4 mb8 mb10 mtp mxp mrp mldp mlop mip mtn mxn mrn mldn mlon min mtr mxr mrr mldr mlor mir mopc mop monc mon mtz mxz mrz mldz mloz mzs )
-set pcdu = ( mb2 mb3 mb7 mb9 msop msdp mcop mcdp mfp msp mson msdn mcon mcdn mfn msn msor msdr mcor mcdr mfr msr mcp1 mkp1 mcp2 mkp2 mcn1 mkn1 mcn2 mkn2 msoz msdz mcoz mcdz mzb )
-set ndac = ( mkz mkb )
-set pdac = ( mu0 mu1 mu2 mu3 mha mhb )
-let satmv = 999
-set satdev = none
-compose state_wl values 0 1 0 0
-compose state_sel values 0 0 1 1
-compose state_dwl values 0 0 0 1
-let state = 0
-repeat 4
-  let level = $vddval * const.state_wl[const.state]
-  alter vwl0 dc = $&level
-  let level = $vddval * const.state_sel[const.state]
-  alter vsel_n0 dc = $&level
-  let level = $vddval * (1 - const.state_sel[const.state])
-  alter vtsel_n dc = $&level
-  let level = $vddval * const.state_dwl[const.state]
-  alter vdwl dc = $&level
-  alter vpre_n dc = $vddval
-  op
-  foreach dev $ncdu
-    let margin = 1000*(abs(@n.xcdu.x{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xcdu.x{$dev}.nsg13_lv_nmos[vdss]))
-    if margin < const.satmv
-      let const.satmv = margin
-      set satdev = "cdu $dev in state $&const.state"
-    end
-  end
-  foreach dev $pcdu
-    let margin = 1000*(abs(@n.xcdu.x{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xcdu.x{$dev}.nsg13_lv_pmos[vdss]))
-    if margin < const.satmv
-      let const.satmv = margin
-      set satdev = "cdu $dev in state $&const.state"
-    end
-  end
-  foreach dev $ndac
-    let margin = 1000*(abs(@n.xdac.x{$dev}.nsg13_lv_nmos[vds]) - abs(@n.xdac.x{$dev}.nsg13_lv_nmos[vdss]))
-    if margin < const.satmv
-      let const.satmv = margin
-      set satdev = "trim_dac $dev in state $&const.state"
-    end
-  end
-  foreach dev $pdac
-    let margin = 1000*(abs(@n.xdac.x{$dev}.nsg13_lv_pmos[vds]) - abs(@n.xdac.x{$dev}.nsg13_lv_pmos[vdss]))
-    if margin < const.satmv
-      let const.satmv = margin
-      set satdev = "trim_dac $dev in state $&const.state"
-    end
-  end
-  destroy
-  let const.state = const.state + 1
-end
-
 * read_wl0
 alter vwl0 dc = 0
 alter vsel_n0 dc = 0
@@ -289,7 +233,5 @@ destroy
 
 setplot const
 echo rin_max_ohm = "$&rinmax"
-echo sat_margin_mv = "$&satmv"
-echo least saturation margin: $satdev (0 read_wl0, 1 read_wl1, 2 test_dwl0, 3 test_dwl1)
 .endc
 .end

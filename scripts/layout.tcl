@@ -48,7 +48,7 @@ set plans {
 # couple the two sides at twice the swing, and a switching track beside one
 # side alone kicks the pair apart. Their spines keep a wider clearance too.
 set quiet {
-    sa_latch {INP INN}
+    sa_latch {INP INN OUTM OUTP XP XN}
     trim_dac {Z ZB}
     cdu {Z ZB P N AP AN SGP SGN}
 }

@@ -56,7 +56,7 @@ foreach {s x} {P P N N R VPRE} {
         dev MI$s n "A$s IBIAS VSS VSS" {w=$wib l=$lb} "IB 35 uA, long for offset"
     }
     if {$s eq "R"} {
-        dev MD$s p "A$s A$s VDD VDD" {w=$wdr l=$lsr} "W $wdr: clamps AR, small gate load keeps the AR pole high"
+        dev MD$s p "A$s A$s VDD VDD" {w=$wdr l=$lsr} "W $wdr: clamps AR, low AR resistance keeps the VPRE shunt loop at 50 degrees with the drawn wiring"
         dev MS$s p "$x SG$s VDD VDD" {w=$wsr l=$lsr ng=6} "W $wsr: 24x MDR, about 1 mA to recharge the columns"
         dev CX$s c "$x VSS" {w=$wcx l=$wcx} "1 pF VPRE hold capacitor"
     } else {
@@ -105,5 +105,5 @@ dev MLDZ n {BDZ BDZ VSS VSS} {w=$wld l=$lld} "mirror load"
 dev MLOZ n {BOZ BDZ VSS VSS} {w=$wld l=$lld} "mirror load output"
 dev MZB p {VZREF VBP VDD VDD} {w=$wzb l=$lpb ng=4} "output pull-up, 4 uA"
 dev MZS n {VZREF SGZ VSS VSS} {w=$wzs l=$lzs} "W $wzs: sinks pull-up and DAC dump"
-dev CCZ c {VZREF SGZ} {w=$wccz l=$wccz} "0.6 pF Miller compensation"
+dev CCZ c {VZREF SGZ} {w=$wccz l=$wccz} "0.86 pF Miller compensation: 50 degrees with the drawn wiring"
 dev CLZ c {VZREF VSS} {w=$wclz l=$wclz} "VZREF decoupling, kept small for start-up"

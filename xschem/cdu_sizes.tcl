@@ -9,7 +9,7 @@ set wld 4u; set lld 4u
 set wf 16u; set lf 0.15u
 set wib 14u; set wibr 18u; set wfr 16u
 set ws 16u; set ls 0.2u; set wcopy 8u
-set wdr 0.5u; set wsr 12u; set lsr 0.13u
+set wdr 0.7u; set wsr 12u; set lsr 0.13u
 set wca 7.3u; set wcb 22u; set wcbr 26u; set wcx 26u
 set wk 16u; set lk 0.5u
 set wnc 16u; set lnc 0.5u
@@ -19,5 +19,5 @@ set wsw 1u; set weq 4u
 set wrz 0.5u; set lrzt 40u; set lrzb 49u
 set wpz 4u; set lpz 2u
 set wzb 4u; set wzs 4u; set lzs 0.5u
-set wccz 20u; set wclz 10u
+set wccz 24u; set wclz 10u
 set wccl 18u

@@ -30,14 +30,14 @@ C {devices/lab_pin.sym} 1020 -30 0 1 {name=l9 lab=XN}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l10 lab=INN}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l11 lab=TAIL}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M3 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W 1.8u: NMOS regeneration, the faster half of the loop} 1560 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=M3 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W 2.4u: NMOS regeneration, the faster half of the loop; wider against the drawn wiring} 1560 -70 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1520 -30 0 1 {name=l13 lab=OUTM}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l14 lab=OUTP}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l15 lab=XP}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M4 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W 1.8u: matches M3} 60 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M4 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W 2.4u: matches M3} 60 230 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l17 lab=OUTP}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l18 lab=OUTM}
 C {devices/lab_pin.sym} 20 330 0 1 {name=l19 lab=XN}
@@ -66,32 +66,32 @@ C {devices/lab_pin.sym} 20 570 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l34 lab=SAE}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l35 lab=OUTP}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 600 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {W 2u: DOUT rise into 10 fF, as strong as M11} 560 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 600 0 0 {name=M9 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W 3u: DOUT rise into 10 fF and the drawn wiring, as strong as M11} 560 530 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 570 0 1 {name=l37 lab=VDD}
 C {devices/lab_pin.sym} 480 600 0 0 {name=l38 lab=OUTM}
 C {devices/lab_pin.sym} 520 630 0 1 {name=l39 lab=DOUT}
 C {devices/lab_pin.sym} 520 600 0 1 {name=l40 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W 1u: DOUT fall, as strong as M9} 1060 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 600 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W 2u: DOUT fall, as strong as M9} 1060 530 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 570 0 1 {name=l41 lab=DOUT}
 C {devices/lab_pin.sym} 980 600 0 0 {name=l42 lab=R}
 C {devices/lab_pin.sym} 1020 630 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 1020 600 0 1 {name=l44 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=M13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {W 2u: mirror of M9} 1560 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 600 0 0 {name=M13 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W 3u: mirror of M9} 1560 530 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1520 570 0 1 {name=l45 lab=VDD}
 C {devices/lab_pin.sym} 1480 600 0 0 {name=l46 lab=OUTP}
 C {devices/lab_pin.sym} 1520 630 0 1 {name=l47 lab=DOUTB}
 C {devices/lab_pin.sym} 1520 600 0 1 {name=l48 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {W 1u: mirror of M11} 60 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W 2u: mirror of M11} 60 830 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l49 lab=DOUTB}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l50 lab=S}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 900 0 0 {name=M17 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {W 1.2u over 0.15u: trips high, so S rises as soon as OUTM falls} 560 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 900 0 0 {name=M17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W 2u over 0.15u: trips high, so S rises as soon as OUTM falls, and drives M15} 560 830 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 520 870 0 1 {name=l53 lab=VDD}
 C {devices/lab_pin.sym} 480 900 0 0 {name=l54 lab=OUTM}
 C {devices/lab_pin.sym} 520 930 0 1 {name=l55 lab=S}
@@ -102,8 +102,8 @@ C {devices/lab_pin.sym} 1020 870 0 1 {name=l57 lab=S}
 C {devices/lab_pin.sym} 980 900 0 0 {name=l58 lab=OUTM}
 C {devices/lab_pin.sym} 1020 930 0 1 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 1020 900 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 900 0 0 {name=M19 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {W 1.2u: mirror of M17} 1560 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 900 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W 2u: mirror of M17} 1560 830 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1520 870 0 1 {name=l61 lab=VDD}
 C {devices/lab_pin.sym} 1480 900 0 0 {name=l62 lab=OUTP}
 C {devices/lab_pin.sym} 1520 930 0 1 {name=l63 lab=R}
