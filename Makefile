@@ -3,9 +3,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES   := bitcell rowload precharge write_driver colmux dummy_pair cdu trim_dac sa_latch
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := benches/access.sp benches/checkerboard.sp benches/current.sp
+BENCHES  := benches/access.sp benches/checkerboard.sp benches/current.sp benches/solid_read.sp
 
-.PHONY: all netlists generated test test-tcl headroom signoff read plots clean
+.PHONY: all netlists generated test test-tcl headroom trim-precise crossings solid-read signoff read plots clean
 all: netlists logic generated layout
 
 include mk/logic.mk
@@ -65,9 +65,34 @@ signoff: all
 		signoff run $$config || exit 1; \
 	done
 
+# the 40-sample trim run at the project's reltol 1e-4 and a 25 ps step, outside
+# CI (about 110 CPU-minutes); CI runs it at reltol 1e-3 (doc/ci_time.rst)
+trim-precise: all
+	TRIM_PRECISE=1 signoff sim signoff/tinyreadpath.toml trim --corner tt --out build/trim_precise -j $(or $(JOBS),8)
+
+# recorded sweeps outside CI (sweeps/sweeps.toml); a missed row is printed and
+# recorded in doc/sweeps.rst, so these targets go on past it
+CROSSINGS := ss_cold_bcs ff_hot_wcs ff_hot_lowv
+crossings: all
+	@mkdir -p build/sweeps
+	-for corner in $(CROSSINGS); do \
+		signoff sim sweeps/sweeps.toml rin stability startup --corner $$corner \
+			--out build/sweeps/$$corner -j 3 2>&1 | tee build/sweeps/$$corner.log; \
+	done
+
+solid-read: all
+	@mkdir -p build/sweeps
+	-for corner in tt ss_cold; do \
+		signoff sim sweeps/sweeps.toml solid_read --corner $$corner \
+			--out build/sweeps/solid_$$corner -j 2 2>&1 | tee build/sweeps/solid_$$corner.log; \
+	done
+
 # a read at the typical corner
+# (signoff sim exits 1 when a row such as precharge_error is missed; the
+# waveforms are still what make plots needs)
 read: all
-	signoff sim signoff/tinyreadpath.toml access --corner tt
+	-signoff sim signoff/tinyreadpath.toml access --corner tt
+	@test -s $(READ_RUN)/access.txt || { echo "the access run left no waveforms in $(READ_RUN)"; exit 1; }
 
 # the datasheet's read plot, from the run that make read leaves
 READ_RUN := build/signoff/tinyreadpath.sim.access/spec/access/tt_temp_0

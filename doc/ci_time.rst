@@ -46,6 +46,39 @@ The access time moved by 0.5 %, and both settings read and missed the same
 bits (the misses came from the drawn latch's offset, fixed since:
 doc/failures/latch_drawn_offset.rst).
 
+The trim bench
+--------------
+
+With the drawn leaves extracted, the cdu holds 245 devices instead of 92
+(each finger and each dummy is its own device), and a trim sample took 2.6
+CPU-minutes at reltol 1e-4 and a 25 ps step, 104 CPU-minutes for the 40
+samples. A 100 ps step alone gave 2.1 minutes and the same flip points
+within 0.25 uA. With reltol 1e-3 and a 100 ps step a sample takes 1.3
+CPU-minutes. Eight samples were run both ways (reltol 1e-4 with a 25 ps
+step against reltol 1e-3 with 100 ps, extracted leaves, tt):
+
+======== ====== ======================================================
+Sample   Code   Flip points (uA): nominal, untrimmed, four extremes
+======== ====== ======================================================
+1        0, 0   1.375 / 0.875, 4.525 / 4.275, up to 0.5 apart
+2        3, 3   -2.625 / -2.625, 1.015 / 0.765, up to 0.75 apart
+3        0, 0   0.375 / -0.125, 4.025 / 4.275, up to 0.5 apart
+4        3, 3   -1.625 / -2.125, 1.765 / 1.515, up to 0.5 apart
+5        7, 7   -1.125 / -0.625, 0.835 / 0.585, up to 0.5 apart
+6        0, 0   7.625 / 7.125, 10.775 / 10.525, up to 0.5 apart
+7        3, 3   -1.625 / -2.125, 2.015 / 1.515, up to 0.5 apart
+8        0, 0   2.875 / 2.625, 6.525 / 6.775, up to 0.5 apart
+======== ====== ======================================================
+
+Every sample found the same code, and the flip points moved by up to
+0.5 uA (0.75 uA once), in both directions; the worst residual of the
+eight was 7.75 uA at 1e-4 and 7.25 uA at 1e-3. The trim bench now runs at
+reltol 1e-3 and a 100 ps step. A residual near the 1.5 uA limit carries
+this uncertainty, so a design that comes near the limit needs its trim
+run repeated at reltol 1e-4 with `make trim-precise`, outside CI.
+
 Runs: the cut checkerboard deck at ss_cold, schematic, five settings;
-access at tt and checkerboard at ss_cold, extracted leaves, both settings.
+access at tt and checkerboard at ss_cold, extracted leaves, both settings;
+trim at tt without mismatch (three settings) and with eight samples (two
+settings), extracted leaves.
 The CPU time of every bench in the final CI run is in the README.

@@ -238,14 +238,18 @@ the fixes reach are in the README's results table and in signoff/pending.
      - The mirror cascodes get their own bias branch, with no resistor in
        the mirror path (doc/failures/mirror_headroom.rst); an own row holds
        every CDU and DAC current device to 50 mV of saturation margin.
-     - rin (sat_margin_mv, rows saturation_margin and
-       saturation_margin_tt_extremes)
+     - headroom (sat_margin_mv, rows saturation_margin and
+       saturation_margin_tt_extremes), run by make headroom on the
+       schematic, because signoff renumbers the extracted devices
+       (signoff/pending)
    * - R22
      - The ss_cold checkerboard ran 21 minutes and reached signoff's
        30-minute limit beside other load.
      - blocks the CI aim
-     - The checkerboard's time step was profiled and its run cut below
-       8 minutes.
+     - The checkerboard's time step was profiled (doc/ci_time.rst): the
+       cost is in the device models, so the read benches run at ngspice's
+       default reltol with a 200 ps step; the ss_cold run with the drawn
+       leaves takes about 4.5 minutes.
      - CPU table in the README
    * - R23
      - The precharge release kicked the bitlines up by 59 mV at tt.
@@ -277,5 +281,6 @@ the fixes reach are in the README's results table and in signoff/pending.
      - The 100 CPU-minute budget did not close.
      - blocks the CI aim
      - Each trim bisection searches a window around its predicted point,
-       the checkerboard runs faster, and the faults aim at short benches.
+       the read and trim benches run at reltol 1e-3 (doc/ci_time.rst), and
+       the circuit fault aims at the rin bench.
      - CPU table in the README

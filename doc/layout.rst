@@ -50,24 +50,36 @@ scripts/layout_marks.py adds them to the GDS with the KLayout module.
 Results
 -------
 
-From `signoff run signoff/sense_amp.toml -j 2` on the layouts of this
-branch, every corner of the specification; the input resistance is
+From `signoff run signoff/sense_amp.toml` on the layouts of commit
+55539b4's tree with the VZREF pull-up at 12 uA (the final sizes of this
+version), every corner of the specification; the input resistance is
 simulated on the extracted cdu (capacitance only) with benches/rin_cdu.sp.
+The wiring capacitance of the earlier table is not measured again.
 
-============ ========= ========= ============ ====================
-Cell         DRC       LVS       Area (um2)   Wiring (fF, Magic)
-============ ========= ========= ============ ====================
-colmux       clean     match     559          109
-sa_latch     clean     match     488          96
-trim_dac     clean     match     3,692        263
-cdu          clean     match     44,363       1,628
-============ ========= ========= ============ ====================
+============ ========= ========= ============
+Cell         DRC       LVS       Area (um2)
+============ ========= ========= ============
+colmux       clean     match     803
+sa_latch     clean     match     831
+trim_dac     clean     match     8,628
+cdu          clean     match     56,486
+============ ========= ========= ============
 
-The input resistance of the extracted cdu with modelled column loads is 517
-to 711 ohm (worst at sf_hot) against the specification's 1 kohm. The
+The input resistance of the extracted cdu with modelled column loads is 414
+to 579 ohm (worst at sf_hot) against the specification's 1 kohm. The
 testbench drives P and N through the drawn colmux, with 200 fF per bitline
 for the row load and the access-device junctions, and a 20 uA cell current
 on one side in the read and test states.
+
+The models configuration (signoff/tinyreadpath.toml) simulates all four
+leaves as extracted in every whole-circuit bench (access, checkerboard,
+current, rin, stability, startup, trim); only the wires between the leaves
+keep their estimated loads in spice/sense_core.spice. Drawing them moved
+several figures, and each move has its note: the latch offset
+(doc/failures/latch_drawn_offset.rst), the VZREF and VPRE loops
+(doc/failures/vzref_loop_hot.rst), the supply current and the trim
+residual (signoff/pending). The LU.b and wide-metal figures below are from
+`make layout-rules` on the same layouts.
 
 `make layout-rules` prints two figures of each GDS for the datasheet, from
 scripts/layout_rules.tcl, and signoff's DRC stays the judge of both rules:
@@ -76,9 +88,9 @@ scripts/layout_rules.tcl, and signoff's DRC stays the judge of both rules:
 Cell         Worst N+ to substrate tie (um)  Least spacing beside wide metal
 ============ ============================== ==================================
 colmux       no N+ outside NWell             no wide metal
-sa_latch     2.70                            no wide metal
-trim_dac     2.74                            no wide metal
-cdu          4.70                            3.0 um (Metal5 capacitor plates)
+sa_latch     3.10                            no wide metal
+trim_dac     1.52                            no wide metal
+cdu          6.70                            3.0 um (Metal5 capacitor plates)
 ============ ============================== ==================================
 
 The limits are 20 um for LU.b, and 0.22 um (Metal1 over 0.3 um wide) or
@@ -95,6 +107,7 @@ Not done yet
 ------------
 
 The cdu is large for its function, because the resistors stand upright and
-the capacitors sit in rows of their own. The models configuration
-(signoff/tinyreadpath.toml) does not use these layouts yet, and its benches
-still hold the estimated wire loads of these leaves.
+the capacitors sit in rows of their own. Every finger and every dummy of a
+drawn device is its own extracted device (245 in the cdu against 92 in its
+schematic), which more than doubles the simulation time of the benches
+that hold it (doc/ci_time.rst).

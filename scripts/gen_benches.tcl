@@ -1,4 +1,5 @@
 # Types out the whole-circuit benches: benches/access.sp, checkerboard.sp, current.sp
+# and solid_read.sp
 # Usage: tclsh scripts/gen_benches.tcl
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -266,6 +267,25 @@ set wr_singlescale
 set wr_vecnames
 run
 $access_waveforms
+.endc
+.end"] "\n"]
+
+# solid_read (outside CI, make solid-read): 100 reads of 1 from row 0, then
+# one read of 0 from row 1, the other columns opposite (R2). The access
+# measurement reports each read, the last one included.
+set cycles {}
+for {set index 0} {$index < 100} {incr index} {
+    lappend cycles [dict create op read row 0 col 0 expect 1]
+}
+lappend cycles [dict create op read row 1 col 0 expect 0]
+set solid_waveforms [string map [list access.txt solid_read.txt] $access_waveforms]
+write_deck solid_read [join [list [header solid_read $read_options] [fixture] [wordline_drivers] [stimulus $cycles] [presets $access_levels] "
+.tran 200p [stop_time $cycles]
+.control
+set wr_singlescale
+set wr_vecnames
+run
+$solid_waveforms
 .endc
 .end"] "\n"]
 

@@ -3,7 +3,9 @@ source [file join [file dirname [info script]] measure.tcl]
 
 if {[catch {
     set vdd $env(SIGNOFF_VDD)
-    set table [measure::read_table [file join $env(SIGNOFF_DIR) access.txt]]
+    # the waveform file: access.txt, or the one named (solid_read.txt)
+    set name [expr {$argc > 0 ? [lindex $argv 0] : "access.txt"}]
+    set table [measure::read_table [file join $env(SIGNOFF_DIR) $name]]
     set bitlines {bl bl1 bl2 bl3 blb blb1 blb2 blb3}
     foreach access [measure::access_times $table $vdd] {
         lassign $access start expected seconds

@@ -21,7 +21,7 @@ namespace eval trim {
     # input-referred DAC step, which predicts the untrimmed point from the code
     variable step_ua 0.67
     # largest time step of the transient
-    variable max_step 25p
+    variable max_step 100p
     # supply and temperature extremes of the residual, after the nominal point
     variable extremes {{1.08 0} {1.08 100} {1.32 0} {1.32 100}}
 }
@@ -124,7 +124,16 @@ xinv y a vddb vss sg13g2_inv_1
 xwire a vss cparasitic c=10f
 .ends
 }]
-    lappend lines ".tran 10p 2u 0 $max_step" ".control" "set num_threads=1"
+    # ngspice's default reltol, as in the read benches: the same codes as at
+    # 1e-4 in 8 of 8 samples, flip points within 0.5 uA, in half the time
+    # (doc/ci_time.rst); TRIM_PRECISE=1 (make trim-precise) keeps the
+    # project's reltol 1e-4 and a 25 ps step
+    if {[info exists ::env(TRIM_PRECISE)] && $::env(TRIM_PRECISE) eq "1"} {
+        lappend lines ".tran 10p 2u 0 25p"
+    } else {
+        lappend lines ".options reltol=1e-3" ".tran 10p 2u 0 $max_step"
+    }
+    lappend lines ".control" "set num_threads=1"
     lappend lines {*}[search_script $supply]
     lappend lines ".endc" ".end"
     return [join $lines "\n"]

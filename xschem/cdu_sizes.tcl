@@ -18,6 +18,6 @@ set wbnc 4u; set lbnx 2u
 set wsw 1u; set weq 4u
 set wrz 0.5u; set lrzt 40u; set lrzb 49u
 set wpz 4u; set lpz 2u
-set wzb 4u; set wzs 4u; set lzs 0.5u
+set wzb 12u; set wzs 4u; set lzs 0.5u
 set wccz 24u; set wclz 10u
 set wccl 18u

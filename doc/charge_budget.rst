@@ -1,0 +1,58 @@
+Charge budget at the strobe
+===========================
+
+The read is a charge budget, not a settling target: the cell current,
+copied into Z and ZB, must leave enough Z - ZB at the one fixed strobe for
+the latch to decide before the word line falls. The strobe comes 1.2 ns
+after CLK (SAEI crosses VDD/2 1.33 to 1.43 ns after the word line); the
+word line is high for 2 ns.
+
+What the column gives
+---------------------
+
+Z - ZB at the SAEI crossing, from the access bench with the four drawn
+leaves extracted (capacitance only), at the trim code 8 that the benches
+hold. The first column is the least of the reads of 1, the second the
+least in magnitude of the reads of 0; DOUT settling is counted from the
+word-line rise to the word line's fall.
+
+============= ============ ============ =================================
+Corner, temp  Reads of 1   Reads of 0   DOUT before the word line falls
+============= ============ ============ =================================
+tt, 0 C       +52.8 mV     -36.0 mV     0.45 ns (read of 0)
+ss_cold, 0 C  +23.2 mV     -13.1 mV     0.18 ns (read of 0)
+ss_cold, 100 C +16.8 mV    -7.2 mV      0.10 ns (read of 0)
+sf_hot, 0 C   +35.6 mV     -21.7 mV     0.26 ns (read of 0)
+sf_hot, 100 C +20.6 mV     -10.9 mV     0.20 ns (read of 0)
+============= ============ ============ =================================
+
+The reads of 1 and 0 differ by a common +5 to +8 mV: the untrimmed
+systematic offset of the drawn CDU and DAC at mid-scale, which the trim
+search of a real part removes (the matched part's search ends at code 1
+or 2, trim bench at tt with `--samples 0`). The signal itself, half the
+difference, is 12 mV at ss_cold and 100 C and 45 mV at tt and 0 C.
+
+What the latch needs
+--------------------
+
+The extracted sa_latch alone at ss_cold (1.08 V, 0 C), with ideal inputs
+at a 0.72 V common mode and a 50 ps strobe, takes 292 to 359 ps from the
+strobe to DOUT for 15 to 25 mV, and its offset lies between 0 and +5 mV
+at tt and 100 C (doc/failures/latch_drawn_offset.rst). Below about 10 mV
+the decision time grows with the logarithm of the input; at -7.2 mV in the
+column it took 0.46 ns.
+
+Margin
+------
+
+Every read of the access bench settles before the word line falls, and the
+checkerboard at ss_cold reads 80 of 80 bits with the drawn leaves. The
+tightest case is a read of 0 at ss_cold and 100 C, 0.10 ns before the word
+line falls, short of the 0.2 ns target. At mid-scale the systematic offset
+takes 5 mV of the 12 mV there; at the trimmed code the margin is larger,
+but the benches do not run at it yet, because the trim controller that
+would drive TRIM is not built.
+
+Runs: access at tt, ss_cold and sf_hot (0 and 100 C), extracted leaves,
+reltol 1e-3; checkerboard at ss_cold, extracted; the latch alone,
+extracted, at ss_cold; all on commit 55539b4 or its working tree.
