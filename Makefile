@@ -43,16 +43,15 @@ test: all test-tcl headroom signoff
 # a corner that gives no figure fails.
 CORNERS := tt ss_cold ff_hot sf_hot fs_cold
 headroom: all
-	@mkdir -p build/headroom
+	@rm -rf build/headroom; mkdir -p build/headroom
+	-signoff sim signoff/tinyreadpath.toml headroom --schematic --out build/headroom/sim -j 8 > build/headroom/run.log 2>&1
 	@for corner in $(CORNERS); do \
-		signoff sim signoff/tinyreadpath.toml headroom --schematic --corner $$corner \
-			--out build/headroom/$$corner -j 5 > build/headroom/$$corner.log 2>&1; \
-		grep -q "^headroom $$corner: sat_margin_mv=" build/headroom/$$corner.log \
-			|| { cat build/headroom/$$corner.log; echo "headroom: no figure at $$corner"; exit 1; }; \
-		! grep -q "not measured\|gave no value" build/headroom/$$corner.log \
-			|| { cat build/headroom/$$corner.log; echo "headroom: a run at $$corner gave no figure"; exit 1; }; \
-		grep "^headroom $$corner\|^row " build/headroom/$$corner.log; \
+		grep -q "^headroom $$corner: sat_margin_mv=" build/headroom/run.log \
+			|| { cat build/headroom/run.log; echo "headroom: no figure at $$corner"; exit 1; }; \
 	done
+	@! grep -q "not measured\|gave no value" build/headroom/run.log \
+		|| { cat build/headroom/run.log; echo "headroom: a run gave no figure"; exit 1; }
+	@grep "^headroom \|^row " build/headroom/run.log
 
 test-tcl: test-logic test-layout
 	tclsh tests/measure.test

@@ -77,8 +77,24 @@ reltol 1e-3 and a 100 ps step. A residual near the 1.5 uA limit carries
 this uncertainty, so a design that comes near the limit needs its trim
 run repeated at reltol 1e-4 with `make trim-precise`, outside CI.
 
+The first clean-clone CI run with the drawn leaves (commit a94666d) took
+108 CPU-minutes and 16 minutes on 8 cores; the sum of its run folders was
+46.0 CPU-minutes for trim, 20.5 for the checkerboard, 12.6 for stability,
+10.8 for access, and 10.3 for current, startup, rin and headroom together,
+and `make headroom` ran 25 operating points (about 6 CPU-minutes). Three
+changes followed: `make headroom` runs the nine points that the two rows
+name; the current bench uses the read benches' tolerance (503.8 against
+503.3 uA at tt); and a trim sample whose code ends at 0 or 15 bisects its
+nominal flip point over the wide range at once, since the window around 0
+cannot hold it (18 of 40 samples ended at code 0). A 200 ps step in the
+trim bench was tried too: two of four samples found a different code (5
+against 3), so it was not kept. reltol 1e-3 in the stability bench gave the
+same phase margins but saved under a tenth of its time, so it was not kept
+either. The README's CPU table is from the final CI run.
+
 Runs: the cut checkerboard deck at ss_cold, schematic, five settings;
 access at tt and checkerboard at ss_cold, extracted leaves, both settings;
-trim at tt without mismatch (three settings) and with eight samples (two
-settings), extracted leaves.
+trim at tt without mismatch (three settings), with eight samples (two
+settings) and with four samples (100 and 200 ps), extracted leaves;
+stability and current at tt at reltol 1e-3; the CI run on commit a94666d.
 The CPU time of every bench in the final CI run is in the README.

@@ -334,7 +334,8 @@ set wr_vecnames
 .endc
 .end"] "\n"]
 
-# current: four warm-up reads, then eight reads averaged, in total and by block
+# current: four warm-up reads, then eight reads averaged, in total and by block;
+# the read benches' tolerance moved the average by 0.1 % (503.8 against 503.3 uA)
 set cycles {}
 for {set index 0} {$index < 12} {incr index} {
     set expect [expr {$index % 2}]
@@ -351,7 +352,7 @@ foreach block $blocks {
 }
 lappend averages "let idd_avg_ua = [join [lmap block $blocks {set _ idd_${block}_ua}] { + }]" \
     "echo \"idd_avg_ua = \$&idd_avg_ua\""
-write_deck current [join [list [header current] [fixture 1] [wordline_drivers] [stimulus $cycles] [presets $read_levels xcols.xarray] "
+write_deck current [join [list [header current $read_options] [fixture 1] [wordline_drivers] [stimulus $cycles] [presets $read_levels xcols.xarray] "
 .tran 20p [stop_time $cycles]
 .control
 run
