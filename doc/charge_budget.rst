@@ -45,10 +45,13 @@ column it took 0.46 ns.
 Margin
 ------
 
-Every read of the access bench settles before the word line falls, and the
-checkerboard at ss_cold reads 80 of 80 bits with the drawn leaves. The
-tightest case is a read of 0 at ss_cold and 100 C, 0.10 ns before the word
-line falls, short of the 0.2 ns target. At mid-scale the systematic offset
+Every read of the access bench reads its value, and the checkerboard reads
+80 of 80 bits at every corner with the drawn leaves (CI run on commit
+7271fac). The tightest reads are at ss_cold and 100 C: the reads of 0
+settle 0.10 ns before the word line falls, short of the 0.2 ns target, and
+the first read of the bench, a 1 right after start-up, settles 1.991 ns
+after the word line rises, as the word line falls; it sets the access
+time of that corner. At mid-scale the systematic offset
 takes 5 mV of the 12 mV there; at the trimmed code the margin is larger,
 but the benches do not run at it yet, because the trim controller that
 would drive TRIM is not built.

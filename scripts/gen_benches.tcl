@@ -260,15 +260,21 @@ append access_waveforms " bl1 bl2 bl3 blb1 blb2 blb3 dl dlb sel_n0 saei z zb"
 # itself. ngspice's default reltol and a 200 ps cap take a third of the
 # iterations and read the same bits and access times within 1 % (doc/ci_time.rst).
 set read_options "klu reltol=1e-3"
-write_deck access [join [list [header access $read_options] [fixture] [wordline_drivers] [stimulus $cycles] [presets $access_levels] "
+
+# A deck of reads that writes its waveforms for the access measurement
+proc write_read_deck {name cycles levels waveforms} {
+    global read_options
+    write_deck $name [join [list [header $name $read_options] [fixture] [wordline_drivers] [stimulus $cycles] [presets $levels] "
 .tran 200p [stop_time $cycles]
 .control
 set wr_singlescale
 set wr_vecnames
 run
-$access_waveforms
+$waveforms
 .endc
 .end"] "\n"]
+}
+write_read_deck access $cycles $access_levels $access_waveforms
 
 # solid_read (outside CI, make solid-read): 100 reads of 1 from row 0, then
 # one read of 0 from row 1, the other columns opposite (R2). The access
@@ -279,15 +285,7 @@ for {set index 0} {$index < 100} {incr index} {
 }
 lappend cycles [dict create op read row 1 col 0 expect 0]
 set solid_waveforms [string map [list access.txt solid_read.txt] $access_waveforms]
-write_deck solid_read [join [list [header solid_read $read_options] [fixture] [wordline_drivers] [stimulus $cycles] [presets $access_levels] "
-.tran 200p [stop_time $cycles]
-.control
-set wr_singlescale
-set wr_vecnames
-run
-$solid_waveforms
-.endc
-.end"] "\n"]
+write_read_deck solid_read $cycles $access_levels $solid_waveforms
 
 # checkerboard: column 0 written and read row by row, the other columns hold
 # the opposite data; the second run (inv=1) is the inverse pattern

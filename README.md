@@ -42,7 +42,64 @@ Block diagram
  CLK, COL[1:0], WE, TM, DIN, SAE ──► colctl ──► PRE_N, SEL_N, TSEL_N, DWL, WSEL, ZRST, SAEI, DINQ
 ```
 
-@@RESULTS@@
+Results
+-------
+
+Two runs of the same design (the sizes of commit 7271fac) side by side:
+
+- Extracted: the `signoff run` of signoff/tinyreadpath.toml that .ci/run
+  made on a clean clone of commit 7271fac, with the four drawn leaves
+  extracted (capacitance only) and the rest as schematics. These are the
+  figures that sign-off judges. The commit after it changes documents, the
+  reasons in signoff/pending and the structure of scripts/gen_benches.tcl,
+  whose generated benches stay byte-identical.
+- Schematic: `signoff sim signoff/tinyreadpath.toml access checkerboard
+  stability startup rin current headroom --schematic` on the same sizes
+  (commit a94666d; the benches then differed only in the current bench's
+  tolerance, reltol 1e-4). The leaf schematics carry no wire loads; the
+  estimated loads between the leaves in spice/sense_core.spice are in both.
+
+Both at the five corners of the specification (tt, ss_cold, ff_hot, sf_hot,
+fs_cold), access also at 0 C and 100 C at each. The worst value is given
+with its corner.
+
+| Row | Limit | Schematic | Extracted | Status |
+|---|---|---|---|---|
+| access_time (ns) | at most 2.5 | 1.718 at ss_cold, 100 C (1.367 to 1.718) | 1.991 at ss_cold, 100 C (1.446 to 1.991) | met |
+| access_time_stretch (ns) | at most 1.5 (stretch) | 1.718 | 1.991 | missed (8 of 10 extracted runs) |
+| bitline_swing (mV) | at most 50 (stretch) | 67.7 at ff_hot, 0 C (39.3 to 67.7) | 64.9 at ff_hot, 0 C (40.3 to 64.9) | missed |
+| precharge_error (mV), own row | at most 5 | 32.6 at fs_cold, 0 C (19.8 to 32.6) | 40.4 at fs_cold, 0 C (26.1 to 40.4) | open |
+| input_resistance (ohm) | at most 1000 | 516 at sf_hot (367 to 516) | 578 at sf_hot (414 to 578) | met |
+| pm_rgc (deg) | 50 to 180 | 73.9 at ff_hot (73.9 to 78.4) | 72.2 at ff_hot (72.2 to 76.5) | met |
+| pm_other_loops (deg) | 50 to 180 | 51.7 at ff_hot (51.7 to 55.7) | 52.3 at ff_hot (52.3 to 55.0) | met |
+| startup (ns) | at most 1000 | 53.2 at sf_hot (32.5 to 53.2) | 61.2 at sf_hot (39.5 to 61.2) | met |
+| function_tt (bits) | at least 80 | 80 at tt | 80 at tt | met |
+| checkerboard (bits) | at least 80 | 80 at every corner | 80 at every corner | met |
+| supply_current (uA) | at most 400 | 470.7 at tt | 503.8 at tt | open |
+| offset_untrimmed (uA) | reported | -9.0 to 9.0, sigma 3.8 (40 samples, commit ec45210) | -10.8 to 13.5, mean 2.9, sigma 4.6 (40 samples) | reported |
+| offset_residual (uA) | at most 1.5 | 4.5 (40 samples, commit ec45210) | 10.1 (sample 20), 36 of 40 above 1.5 | open |
+| saturation_margin (mV), own row | at least 50 | -22.8 at ff_hot (make headroom) | no figure (signoff/pending, tool:) | open |
+| saturation_margin_tt_extremes (mV), own row | at least 50 | -3.0 at tt, 1.08 V, 100 C (make headroom) | no figure | open |
+| input_resistance_drawn (ohm), signoff/sense_amp.toml | at most 1000 | | 579 at sf_hot (cdu alone, rin_cdu bench) | met |
+| model_agreement, logic and flow rows | | | | not built yet |
+
+The schematic trim figures are from a 40-sample run on an earlier design
+(commit ec45210), before the latch, VZREF and layout changes; the trim bench
+was not run on the schematic for these sizes. The saturation margins come
+from `make headroom`, on the schematic netlists, because the devices of an
+extracted cell are renumbered (signoff/pending); at the other corners they
+are 9.7 mV at sf_hot, 15.0 at ss_cold, 50.4 at fs_cold and 50.9 at tt.
+
+The drawn leaves pass DRC and LVS in signoff/sense_amp.toml (doc/layout.rst),
+and both planted faults are caught: the layout fault (a DAC drain on the
+wrong track) by LVS of trim_dac, the circuit fault (the P and N boosters
+without their compensation capacitors) by input_resistance, which reached
+6.6 kohm at tt in a trial run of the patch on commit 55539b4.
+
+The open rows and the parts not built yet are listed in signoff/pending,
+each with its reason. doc/plots/read_tt.png shows reads of 0 and 1 at tt
+and 0 C with the drawn leaves extracted (`make read`, commit a94666d's
+sizes), and doc/plots/sense_amp_layout.png the four drawn leaves.
 
 Ports
 -----
@@ -124,6 +181,67 @@ Layout of the repository
 | tests/faults/ | planted faults, each a patch whose first lines say it is a deliberate test bug |
 | build/layout/ | the drawn leaves, made by `make layout` from scripts/layout.tcl (not committed) |
 
-@@CPU@@
+CPU time
+--------
 
-@@WEAK@@
+The final CI run (clean clone of commit 7271fac, 8 cores) took 16.9
+minutes and 114.6 CPU-minutes (user and system time of the whole
+`.ci/run`), against the plan's 100 CPU-minutes. Each run is one ngspice
+thread; its time below is the wall time of its run folder, with eight runs
+at once.
+
+| Bench | Runs | Plan (CPU-minutes) | Measured (CPU-minutes) | Longest run (minutes) |
+|---|---|---|---|---|
+| trim | 40 | 30 | 48.2 | 1.6 |
+| checkerboard | 5 | 15 | 24.5 | 5.5 (ff_hot) |
+| access | 10 | 10 | 11.6 | 1.4 |
+| stability | 5 | 10.5 with the three below | 13.1 | 3.0 |
+| startup | 5 | | 3.5 | 0.8 |
+| rin | 5 | | 2.6 | 0.6 |
+| current | 1 | | 1.9 | 1.9 |
+| headroom (signoff run, no figure on the extracted cells) | 9 | | 2.7 | 0.3 |
+| sense_amp: DRC, LVS, extraction, rin_cdu, its fault | | 4 | about 1.5 | |
+| fault cdu_booster_cap (rin at five corners) | 5 | 12 | about 3 | |
+| make all, Tcl tests, make headroom on the schematic | | | about 5 | |
+
+Every run is under the 8-minute cap, and the whole is 16.9 minutes of
+wall time. The CPU total is 15 % over the plan, mostly in the trim and
+checkerboard runs, whose extracted cdu has 245 devices where its schematic
+has 92 (doc/ci_time.rst); it is listed in signoff/pending. The rows
+marked "about" are estimated from the wall times of their steps in the CI
+log, not measured per step. The previous CI run, on commit a94666d (before
+the headroom, current and trim changes), took 108.2 CPU-minutes; the decks
+that did not change between the two (checkerboard, access, stability) ran
+4 to 20 % longer in the second run, so the saving of those changes did not
+show in the total.
+
+Known weaknesses
+----------------
+
+Each of these is open, and the run that showed it is named.
+
+- The trim residual is far from its row with the drawn leaves: 10.1 uA
+  worst of 40, and 18 samples end at code 0. The DAC steps are uneven as
+  simulated with the drawn leaves, and the drawn core adds about +2.6 uA
+  of systematic offset (CI run; doc/failures/trim_dac_drawn_steps.rst).
+  The trim bench runs at reltol 1e-3, which moves flip points by up to
+  0.5 uA against 1e-4 (doc/ci_time.rst).
+- The supply current is 503 uA at tt with the drawn leaves (471 uA on the
+  schematic) against 400 uA, after three recorded attempts
+  (doc/failures/supply_current.rst).
+- The bitlines are 26 to 40 mV from the clamp when the mux opens, because
+  the word line rises before the mux opens and the half-selected lines are
+  not clamped (doc/failures/precharge_error_word_line.rst).
+- CDU devices leave saturation at ff_hot, sf_hot and ss_cold and at tt,
+  100 C (make headroom, schematic), and signoff gives no saturation figure
+  for the extracted cells (signoff/pending).
+- The read benches hold TRIM at mid-scale, so the drawn core's systematic
+  offset stays in them: at ss_cold and 100 C a read of 0 settles only
+  0.10 ns before the word line falls, and the first read after start-up
+  as it falls (doc/charge_budget.rst).
+- The drawn cdu is large (56,500 um2) and every finger is its own extracted
+  device, which more than doubles the time of every bench that holds it.
+- The trim controller, the model, the logic bench and the flow are not
+  built; TRIM and HALF are top-level inputs.
+- Setup and hold times of COL, WE, TM and DIN to rising CLK are not
+  characterised.
