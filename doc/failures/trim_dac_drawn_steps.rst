@@ -24,10 +24,16 @@ the schematic. 18 samples end at code 0, the bottom of the range: the
 drawn core's systematic offset of about +2.6 uA (matched part, code 1) uses
 up most of the range on one side.
 
-Cause: not found yet. Candidates are the HALF units and the MSB unit group
-sharing a drain track whose extracted capacitance differs between Z and
-ZB, and the unit bias replica seeing the drawn wiring; neither has been
-simulated apart.
+At DC the drawn DAC is even. With the rin bench's fixture (cdu and
+trim_dac extracted, Z and ZB held at VZREF through the reset switches, tt)
+the operating point gives I(Z) - I(ZB) from -2.229 to +2.229 uA in sixteen
+equal steps of 0.297 uA, the same as the schematic to the last digit, as a
+capacitance-only extraction must. So the uneven steps arise in the
+transient search and read of the trim bench: in how the extracted
+capacitances on Z, ZB and the DAC's internal nodes settle after a code
+change or a strobe, or in the latch, not in the DAC's static currents.
+
+Cause: not found yet.
 
 Status: open; the offset_residual row stays in signoff/pending with the
 CI figure.

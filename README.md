@@ -213,7 +213,10 @@ log, not measured per step. The previous CI run, on commit a94666d (before
 the headroom, current and trim changes), took 108.2 CPU-minutes; the decks
 that did not change between the two (checkerboard, access, stability) ran
 4 to 20 % longer in the second run, so the saving of those changes did not
-show in the total.
+show in the total. A third clean-clone run, on commit e2bebb0 (documents
+and the generator's structure changed only), took 128.4 CPU-minutes and
+19.1 minutes, also green: on this machine the same decks vary by more than
+10 % from run to run.
 
 Known weaknesses
 ----------------
