@@ -256,9 +256,8 @@ proc trim::search_script {supply} {
     lappend lines {*}[apply_code]
     # A code at either end of the range leaves an offset that the DAC can't
     # reach, so the flip point lies outside the window: the wide range at once.
-    lappend lines "let saturated = abs(code - 7.5) gt 7" "if saturated" "let center = 0"
-    lappend lines {*}[bisection_steps $range_ua $steps_full]
-    lappend lines "echo \"flip nominal \$&flip \$&low \$&high \$&center $range_ua\"" "else"
+    lappend lines "let saturated = abs(code - 7.5) gt 7" "if saturated"
+    lappend lines {*}[bisection nominal] "else"
     lappend lines {*}[window nominal 0 $range_ua $steps_full]
     lappend lines "end"
     lappend lines "set center_found = \$&flip" "let predicted = flip - (code - 7.5) * $step_ua"
