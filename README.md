@@ -50,9 +50,9 @@ Two runs of the same design (the sizes of commit 7271fac) side by side:
 - Extracted: the `signoff run` of signoff/tinyreadpath.toml that .ci/run
   made on a clean clone of commit 7271fac, with the four drawn leaves
   extracted (capacitance only) and the rest as schematics. These are the
-  figures that sign-off judges. The commit after it changes documents, the
-  reasons in signoff/pending and the structure of scripts/gen_benches.tcl,
-  whose generated benches stay byte-identical.
+  figures that sign-off judges. The final CI run, on commit 9d95f32 (the
+  same sizes; documents, pending reasons and bench structure changed), gave
+  the same values for every row, to the last digit of signoff's values.csv.
 - Schematic: `signoff sim signoff/tinyreadpath.toml access checkerboard
   stability startup rin current headroom --schematic` on the same sizes
   (commit a94666d; the benches then differed only in the current bench's
@@ -184,39 +184,34 @@ Layout of the repository
 CPU time
 --------
 
-The final CI run (clean clone of commit 7271fac, 8 cores) took 16.9
-minutes and 114.6 CPU-minutes (user and system time of the whole
-`.ci/run`), against the plan's 100 CPU-minutes. Each run is one ngspice
-thread; its time below is the wall time of its run folder, with eight runs
-at once.
+The final CI run (clean clone of commit 9d95f32, 8 cores) took 17.9
+minutes and 121.6 CPU-minutes (user and system time of the whole
+`.ci/run`), against the plan's 100 CPU-minutes; its figures equal those of
+the results table. Each run is one ngspice thread; its time below is the
+wall time of its run folder, with eight runs at once.
 
 | Bench | Runs | Plan (CPU-minutes) | Measured (CPU-minutes) | Longest run (minutes) |
 |---|---|---|---|---|
-| trim | 40 | 30 | 48.2 | 1.6 |
-| checkerboard | 5 | 15 | 24.5 | 5.5 (ff_hot) |
-| access | 10 | 10 | 11.6 | 1.4 |
-| stability | 5 | 10.5 with the three below | 13.1 | 3.0 |
-| startup | 5 | | 3.5 | 0.8 |
-| rin | 5 | | 2.6 | 0.6 |
-| current | 1 | | 1.9 | 1.9 |
-| headroom (signoff run, no figure on the extracted cells) | 9 | | 2.7 | 0.3 |
+| trim | 40 | 30 | 52.3 | 1.9 |
+| checkerboard | 5 | 15 | 23.0 | 5.0 (tt) |
+| access | 10 | 10 | 13.3 | 1.6 |
+| stability | 5 | 10.5 with the three below | 14.4 | 3.3 |
+| startup | 5 | | 4.1 | 0.9 |
+| rin | 5 | | 3.1 | 0.7 |
+| current | 1 | | 1.8 | 1.8 |
+| headroom (signoff run, no figure on the extracted cells) | 9 | | 2.2 | 0.3 |
 | sense_amp: DRC, LVS, extraction, rin_cdu, its fault | | 4 | about 1.5 | |
 | fault cdu_booster_cap (rin at five corners) | 5 | 12 | about 3 | |
-| make all, Tcl tests, make headroom on the schematic | | | about 5 | |
+| make all, Tcl tests, make headroom on the schematic | | | about 4 | |
 
-Every run is under the 8-minute cap, and the whole is 16.9 minutes of
-wall time. The CPU total is 15 % over the plan, mostly in the trim and
-checkerboard runs, whose extracted cdu has 245 devices where its schematic
-has 92 (doc/ci_time.rst); it is listed in signoff/pending. The rows
-marked "about" are estimated from the wall times of their steps in the CI
-log, not measured per step. The previous CI run, on commit a94666d (before
-the headroom, current and trim changes), took 108.2 CPU-minutes; the decks
-that did not change between the two (checkerboard, access, stability) ran
-4 to 20 % longer in the second run, so the saving of those changes did not
-show in the total. A third clean-clone run, on commit e2bebb0 (documents
-and the generator's structure changed only), took 128.4 CPU-minutes and
-19.1 minutes, also green: on this machine the same decks vary by more than
-10 % from run to run.
+Every run is under the 8-minute cap. The CPU total is over the plan,
+mostly in the trim and checkerboard runs, whose extracted cdu has 245
+devices where its schematic has 92 (doc/ci_time.rst); it is listed in
+signoff/pending. The rows marked "about" are estimated from the wall times
+of their steps in the CI log, not measured per step. Earlier clean-clone
+runs of nearly the same decks took 108.2 (a94666d), 114.6 (7271fac) and
+128.4 (e2bebb0) CPU-minutes: on this machine the same decks vary by more
+than 10 % from run to run.
 
 Known weaknesses
 ----------------
