@@ -15,7 +15,9 @@ setplot const
 set ncdu = ( mb0 mb1 mb4 mb8 mb10 mtp mxp mrp mldp mlop mip mtn mxn mrn mldn mlon min mtr mxr mrr mldr mlor mir mopc mop monc mon mtz mxz mrz mldz mloz mzs )
 set pcdu = ( mb2 mb3 mb7 mb9 msop msdp mcop mcdp mfp msp mson msdn mcon mcdn mfn msn msor msdr mcor mcdr mfr msr mcp1 mkp1 mcp2 mkp2 mcn1 mkn1 mcn2 mkn2 msoz msdz mcoz mcdz mzb )
 set ndac = ( mkz mkb )
-set pdac = ( mu0 mu1 mu2 mu3 mha mhb )
+* DAC units that conduct at the fixture's code 8 with HALF low; the other copy
+* of each bit has the same size and bias, with its drain on the other side
+set pdac = ( muz3 mub0 mub1 mub2 mhz mhc )
 let satmv = 999
 set satdev = none
 compose state_wl values 0 1 0 0

@@ -71,6 +71,45 @@ rhold2 xcols.xarray.xcell_0_2.q 0 200k
 rholdb2 xcols.xarray.xcell_0_2.qb vdd 200k
 rhold3 xcols.xarray.xcell_0_3.q 0 200k
 rholdb3 xcols.xarray.xcell_0_3.qb vdd 200k
+* Starting guesses for the operating point, rounded from the ones at tt and at
+* 1.08 V (between ss_cold and sf_hot). Each cell starts from a stored 0, as a
+* cell holds data; from no guess the cells of rows 1 to 15 went to their
+* metastable point. Lines that a mux or precharge state connects or leaves
+* floating get no guess. With the guesses each op takes 40 to 110 Newton
+* iterations instead of 200 to 500 of gmin stepping, except at fs_cold, where
+* it still steps gmin. The guesses are released after the first pass, so the
+* solution is the circuit's own.
+.if (vdd < 1.14)
+.nodeset v(dl)=0.86 v(dlb)=0.86 v(vpre)=0.86
+.nodeset v(d_rgc_p)=0.32 v(l_rgc_p)=0.32 v(d_rgc_n)=0.32 v(l_rgc_n)=0.32
+.nodeset v(d_shunt_p)=0.54 v(l_shunt_p)=0.54 v(d_shunt_n)=0.54 v(l_shunt_n)=0.54
+.nodeset v(d_vpre_rgc)=0.31 v(l_vpre_rgc)=0.31 v(d_vpre_shunt)=0.49 v(l_vpre_shunt)=0.49
+.nodeset v(d_vzref)=0.38 v(l_vzref)=0.38 v(ibias)=0.40 v(vbn)=0.41 v(vbp)=0.50
+.nodeset v(vzref)=0.60 v(z)=0.64 v(zb)=0.64
+.else
+.nodeset v(dl)=0.97 v(dlb)=0.97 v(vpre)=0.97
+.nodeset v(d_rgc_p)=0.49 v(l_rgc_p)=0.49 v(d_rgc_n)=0.49 v(l_rgc_n)=0.49
+.nodeset v(d_shunt_p)=0.71 v(l_shunt_p)=0.71 v(d_shunt_n)=0.71 v(l_shunt_n)=0.71
+.nodeset v(d_vpre_rgc)=0.47 v(l_vpre_rgc)=0.47 v(d_vpre_shunt)=0.68 v(l_vpre_shunt)=0.68
+.nodeset v(d_vzref)=0.34 v(l_vzref)=0.34 v(ibias)=0.39 v(vbn)=0.39 v(vbp)=0.66
+.nodeset v(vzref)=0.66 v(z)=0.67 v(zb)=0.67
+.endif
+.nodeset v(xcols.xarray.xcell_0_0.q)=0 v(xcols.xarray.xcell_0_0.qb)=1.2 v(xcols.xarray.xcell_0_1.q)=0 v(xcols.xarray.xcell_0_1.qb)=1.2 v(xcols.xarray.xcell_0_2.q)=0 v(xcols.xarray.xcell_0_2.qb)=1.2 v(xcols.xarray.xcell_0_3.q)=0 v(xcols.xarray.xcell_0_3.qb)=1.2
+.nodeset v(xcols.xarray.xcell_1_0.q)=0 v(xcols.xarray.xcell_1_0.qb)=1.2 v(xcols.xarray.xcell_1_1.q)=0 v(xcols.xarray.xcell_1_1.qb)=1.2 v(xcols.xarray.xcell_1_2.q)=0 v(xcols.xarray.xcell_1_2.qb)=1.2 v(xcols.xarray.xcell_1_3.q)=0 v(xcols.xarray.xcell_1_3.qb)=1.2
+.nodeset v(xcols.xarray.xcell_2_0.q)=0 v(xcols.xarray.xcell_2_0.qb)=1.2 v(xcols.xarray.xcell_2_1.q)=0 v(xcols.xarray.xcell_2_1.qb)=1.2 v(xcols.xarray.xcell_2_2.q)=0 v(xcols.xarray.xcell_2_2.qb)=1.2 v(xcols.xarray.xcell_2_3.q)=0 v(xcols.xarray.xcell_2_3.qb)=1.2
+.nodeset v(xcols.xarray.xcell_3_0.q)=0 v(xcols.xarray.xcell_3_0.qb)=1.2 v(xcols.xarray.xcell_3_1.q)=0 v(xcols.xarray.xcell_3_1.qb)=1.2 v(xcols.xarray.xcell_3_2.q)=0 v(xcols.xarray.xcell_3_2.qb)=1.2 v(xcols.xarray.xcell_3_3.q)=0 v(xcols.xarray.xcell_3_3.qb)=1.2
+.nodeset v(xcols.xarray.xcell_4_0.q)=0 v(xcols.xarray.xcell_4_0.qb)=1.2 v(xcols.xarray.xcell_4_1.q)=0 v(xcols.xarray.xcell_4_1.qb)=1.2 v(xcols.xarray.xcell_4_2.q)=0 v(xcols.xarray.xcell_4_2.qb)=1.2 v(xcols.xarray.xcell_4_3.q)=0 v(xcols.xarray.xcell_4_3.qb)=1.2
+.nodeset v(xcols.xarray.xcell_5_0.q)=0 v(xcols.xarray.xcell_5_0.qb)=1.2 v(xcols.xarray.xcell_5_1.q)=0 v(xcols.xarray.xcell_5_1.qb)=1.2 v(xcols.xarray.xcell_5_2.q)=0 v(xcols.xarray.xcell_5_2.qb)=1.2 v(xcols.xarray.xcell_5_3.q)=0 v(xcols.xarray.xcell_5_3.qb)=1.2
+.nodeset v(xcols.xarray.xcell_6_0.q)=0 v(xcols.xarray.xcell_6_0.qb)=1.2 v(xcols.xarray.xcell_6_1.q)=0 v(xcols.xarray.xcell_6_1.qb)=1.2 v(xcols.xarray.xcell_6_2.q)=0 v(xcols.xarray.xcell_6_2.qb)=1.2 v(xcols.xarray.xcell_6_3.q)=0 v(xcols.xarray.xcell_6_3.qb)=1.2
+.nodeset v(xcols.xarray.xcell_7_0.q)=0 v(xcols.xarray.xcell_7_0.qb)=1.2 v(xcols.xarray.xcell_7_1.q)=0 v(xcols.xarray.xcell_7_1.qb)=1.2 v(xcols.xarray.xcell_7_2.q)=0 v(xcols.xarray.xcell_7_2.qb)=1.2 v(xcols.xarray.xcell_7_3.q)=0 v(xcols.xarray.xcell_7_3.qb)=1.2
+.nodeset v(xcols.xarray.xcell_8_0.q)=0 v(xcols.xarray.xcell_8_0.qb)=1.2 v(xcols.xarray.xcell_8_1.q)=0 v(xcols.xarray.xcell_8_1.qb)=1.2 v(xcols.xarray.xcell_8_2.q)=0 v(xcols.xarray.xcell_8_2.qb)=1.2 v(xcols.xarray.xcell_8_3.q)=0 v(xcols.xarray.xcell_8_3.qb)=1.2
+.nodeset v(xcols.xarray.xcell_9_0.q)=0 v(xcols.xarray.xcell_9_0.qb)=1.2 v(xcols.xarray.xcell_9_1.q)=0 v(xcols.xarray.xcell_9_1.qb)=1.2 v(xcols.xarray.xcell_9_2.q)=0 v(xcols.xarray.xcell_9_2.qb)=1.2 v(xcols.xarray.xcell_9_3.q)=0 v(xcols.xarray.xcell_9_3.qb)=1.2
+.nodeset v(xcols.xarray.xcell_10_0.q)=0 v(xcols.xarray.xcell_10_0.qb)=1.2 v(xcols.xarray.xcell_10_1.q)=0 v(xcols.xarray.xcell_10_1.qb)=1.2 v(xcols.xarray.xcell_10_2.q)=0 v(xcols.xarray.xcell_10_2.qb)=1.2 v(xcols.xarray.xcell_10_3.q)=0 v(xcols.xarray.xcell_10_3.qb)=1.2
+.nodeset v(xcols.xarray.xcell_11_0.q)=0 v(xcols.xarray.xcell_11_0.qb)=1.2 v(xcols.xarray.xcell_11_1.q)=0 v(xcols.xarray.xcell_11_1.qb)=1.2 v(xcols.xarray.xcell_11_2.q)=0 v(xcols.xarray.xcell_11_2.qb)=1.2 v(xcols.xarray.xcell_11_3.q)=0 v(xcols.xarray.xcell_11_3.qb)=1.2
+.nodeset v(xcols.xarray.xcell_12_0.q)=0 v(xcols.xarray.xcell_12_0.qb)=1.2 v(xcols.xarray.xcell_12_1.q)=0 v(xcols.xarray.xcell_12_1.qb)=1.2 v(xcols.xarray.xcell_12_2.q)=0 v(xcols.xarray.xcell_12_2.qb)=1.2 v(xcols.xarray.xcell_12_3.q)=0 v(xcols.xarray.xcell_12_3.qb)=1.2
+.nodeset v(xcols.xarray.xcell_13_0.q)=0 v(xcols.xarray.xcell_13_0.qb)=1.2 v(xcols.xarray.xcell_13_1.q)=0 v(xcols.xarray.xcell_13_1.qb)=1.2 v(xcols.xarray.xcell_13_2.q)=0 v(xcols.xarray.xcell_13_2.qb)=1.2 v(xcols.xarray.xcell_13_3.q)=0 v(xcols.xarray.xcell_13_3.qb)=1.2
+.nodeset v(xcols.xarray.xcell_14_0.q)=0 v(xcols.xarray.xcell_14_0.qb)=1.2 v(xcols.xarray.xcell_14_1.q)=0 v(xcols.xarray.xcell_14_1.qb)=1.2 v(xcols.xarray.xcell_14_2.q)=0 v(xcols.xarray.xcell_14_2.qb)=1.2 v(xcols.xarray.xcell_14_3.q)=0 v(xcols.xarray.xcell_14_3.qb)=1.2
+.nodeset v(xcols.xarray.xcell_15_0.q)=0 v(xcols.xarray.xcell_15_0.qb)=1.2 v(xcols.xarray.xcell_15_1.q)=0 v(xcols.xarray.xcell_15_1.qb)=1.2 v(xcols.xarray.xcell_15_2.q)=0 v(xcols.xarray.xcell_15_2.qb)=1.2 v(xcols.xarray.xcell_15_3.q)=0 v(xcols.xarray.xcell_15_3.qb)=1.2
 xcdu dl dlb z zb vpre vzref ibias zrst vbn vbp vdd 0 d_rgc_p l_rgc_p d_rgc_n l_rgc_n d_shunt_p l_shunt_p d_shunt_n l_shunt_n
 + d_vpre_rgc l_vpre_rgc d_vpre_shunt l_vpre_shunt d_vzref l_vzref cdu
 

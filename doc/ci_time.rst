@@ -98,3 +98,63 @@ trim at tt without mismatch (three settings), with eight samples (two
 settings) and with four samples (100 and 200 ps), extracted leaves;
 stability and current at tt at reltol 1e-3; the CI run on commit a94666d.
 The CPU time of every bench in the final CI run is in the README.
+
+Operating points
+----------------
+
+The final CI run on commit 9d95f32 took 121.6 CPU-minutes. Its stability
+runs took 2.9 minutes each, although the 70 AC sweeps of a run take about 4
+seconds together: ngspice solves the operating point again before every
+AC sweep, from nothing, and each solution failed its direct Newton
+iterations and took 200 to 500 iterations of gmin stepping (`rusage all`
+on the tt run: 210 iterations for the first state, 523 once the word line
+is high; about 5 ms an iteration). The cells of rows 1 to 15 also ended at
+their metastable point, since no resistor holds them. The rin and headroom
+benches, which share one fixture, and the trim bench's five transients a
+sample did the same.
+
+Starting guesses (`.nodeset`) for the main nodes and for every cell, the
+latch and the phase outputs, rounded from the operating point at tt, bring
+each op to 40 to 110 iterations. At 1.08 V a second set, between the
+points of ss_cold and sf_hot, serves those two corners; fs_cold needs
+guesses that ss_cold does not converge from, so it still steps gmin. Lines
+that a mux or precharge state connects or leaves floating get no guess,
+since a wrong one put the op back into gmin stepping. The guesses are
+released after the first pass, so the solution is the circuit's own: the
+phase margins and Rin came out equal to those without guesses (stability
+at tt, extracted leaves: 73.935 and 52.513 degrees both ways; rin at tt,
+ff_hot and ss_cold within 0.1 ohm of the CI run on 9d95f32, whose trim DAC
+was the steering one).
+
+=========================== ========================= =====================
+Run (extracted leaves)      CI run on 9d95f32 (s)     With guesses (s)
+=========================== ========================= =====================
+stability tt, ff_hot        147, 198                  50, 59
+stability ss_cold, sf_hot   170, 155                  47, 68
+stability fs_cold           193                       about 180
+rin tt, ff_hot, ss_cold     34, 40, 39                6, 10, 9
+rin sf_hot, fs_cold         31, 39                    13, 40
+=========================== ========================= =====================
+
+The times with guesses are the wall times of runs made two to six at once
+on the 8 cores, as in CI.
+
+The trim bench changed in four ways, each checked on the matched part at
+tt (extracted leaves, one ngspice run alone on the machine) against the
+deck before it: the first cycle starts at 4 ns instead of 8 ns (the op
+holds the precharge state already); each extreme alters the two supplies
+and the phase sources and starts a new transient instead of reading the
+netlist again (the same flip points to the last digit, 55.6 against 50.8
+seconds); the untrimmed point and the extremes end in a bracket of 0.5 uA,
+the spread that the read tolerance gives anyway, while the nominal point
+keeps 0.25 uA; and the starting guesses above (38.5 seconds). Eight
+samples with mismatch found the same codes as before the brackets changed,
+with flip points within 0.375 uA, except two extremes that moved by 1.4
+and 1.6 uA; bisecting one of them three times in a row gave +2.06, -0.06
+and +0.69 uA, so at 1.08 V and 0 C a decision depends on the ones before it
+by that much (doc/failures/trim_dac_drawn_steps.rst), more than the
+bracket.
+
+Runs: stability and rin at every corner, trim at tt with eight samples and
+without mismatch, all with the source-switched trim DAC and extracted
+leaves; `rusage all` on decks cut from the stability and trim runs.

@@ -105,8 +105,9 @@ row of the specification and "margin" where it only costs margin.
      - Changing TRIM on the rising edge while Z integrates puts 3 fC on Z,
        and a wrong MSB decision is never undone.
      - blocks
-     - TRIM changes while ZRST holds Z, DAC branches always flow and are
-       steered.
+     - TRIM changes while ZRST holds Z, and one unit of each bit's pair
+       always flows, so the total DAC current does not change with the
+       code.
      - trim (codes changed in the precharge phase of one transient)
 
 Second review
@@ -193,9 +194,13 @@ the fixes reach are in the README's results table and in signoff/pending.
      - The single-ended DAC drifted with the code over supply and
        temperature, and its dump moved the VZREF buffer.
      - blocks
-     - Differential DAC: identical PMOS units in strong inversion steered
-       between Z and ZB, equal NMOS sinks on Z and ZB, no VZREF port, HALF
-       made of two half units (doc/failures/trim_dac_single_ended.rst).
+     - Differential DAC: identical PMOS units in strong inversion, each
+       bit's current sent to Z or to ZB, equal NMOS sinks on Z and ZB, no
+       VZREF port, HALF made of half units (doc/failures/trim_dac_single_ended.rst).
+       Drawn, the steering switches carried each bit's source wiring from ZB
+       to Z with the code, so each bit now has a unit on Z and one on ZB,
+       whose sources an inverter turns on or off, and Z and ZB keep the same
+       capacitance at every code (doc/failures/trim_dac_drawn_steps.rst).
      - trim (40 samples, each at 1.2 V, 27 C and the four extremes)
    * - R16
      - Untrimmed offset with a sigma near 4 uA from short shunt, copy and

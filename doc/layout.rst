@@ -31,7 +31,8 @@ the matching:
 Cell         Matched rows, dummies at both ends
 ============ ==================================================================
 sa_latch     input pair M1, M2 as ABBA halves
-trim_dac     DAC units MU0 to MU3 as 15 unit fingers, symmetric about MU0
+trim_dac     DAC units MUZ0 to MUZ3 (into Z) and MUB0 to MUB3 (into ZB) as two
+             rows of 15 unit fingers, each symmetric about its bit 0
 cdu          boosters MXP/MRP and MXN/MRN, followers MFP and MFN, shunts MSP and
              MSN, copies MCP1, MCP2, MCN1, MCN2, cascodes MKP1 to MKN2, mirrors
              MDP, MOP, MDN, MON and their cascodes
@@ -51,8 +52,10 @@ Results
 -------
 
 From `signoff run signoff/sense_amp.toml` on the layouts of commit
-55539b4's tree with the VZREF pull-up at 12 uA (the final sizes of this
-version), every corner of the specification; the input resistance is
+55539b4's tree with the VZREF pull-up at 12 uA, every corner of the
+specification, and for trim_dac from `signoff run signoff/sense_amp.toml
+--only drc,lvs` on its source-switched version
+(doc/failures/trim_dac_drawn_steps.rst); the input resistance is
 simulated on the extracted cdu (capacitance only) with benches/rin_cdu.sp.
 The wiring capacitance of the earlier table is not measured again.
 
@@ -61,7 +64,7 @@ Cell         DRC       LVS       Area (um2)
 ============ ========= ========= ============
 colmux       clean     match     803
 sa_latch     clean     match     831
-trim_dac     clean     match     8,628
+trim_dac     clean     match     13,766
 cdu          clean     match     56,486
 ============ ========= ========= ============
 
@@ -97,8 +100,9 @@ The limits are 20 um for LU.b, and 0.22 um (Metal1 over 0.3 um wide) or
 0.24 um (Metal2 to Metal5 over 0.39 um wide) over a parallel run above 1 um.
 
 The planted fault tests/faults/layout_dac_drain.patch sends the drain stub
-of one DAC unit part (MU1/b) to the VDD track. LVS on trim_dac catches it
-(22 PMOS in the layout against 21 in the schematic).
+of one DAC unit part (MUZ1/b) to its source track SZ1 instead of Z. LVS on
+trim_dac catches it (30 PMOS in the layout against 29 in the schematic,
+`signoff run signoff/sense_amp.toml --only lvs` on the patched layout).
 
 `make doc/plots/sense_amp_layout.png` draws the four cells side by side
 (cdu, trim_dac, sa_latch, colmux from the left).

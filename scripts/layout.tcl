@@ -15,9 +15,11 @@ set plans {
         {M5 M6 M7 M8 M17 M19 M9 M10 M13 M14}
     }
     trim_dac {
-        {dummy:MU3 MU3/a MU2/a MU3/b MU1/a MU3/c MU2/b MU3/d MU0 MU3/e MU2/c MU3/f MU1/b MU3/g MU2/d MU3/h dummy:MU3}
-        {dummy:MHA MHA MHB dummy:MHB}
-        {MZ3 MZ2 MZ1 MZ0 MHAZ MHBZ MHBB MHAB MB0 MB1 MB2 MB3}
+        {dummy:MUZ3 MUZ3/a MUZ2/a MUZ3/b MUZ1/a MUZ3/c MUZ2/b MUZ3/d MUZ0 MUZ3/e MUZ2/c MUZ3/f MUZ1/b MUZ3/g MUZ2/d MUZ3/h dummy:MUZ3}
+        {dummy:MUB3 MUB3/a MUB2/a MUB3/b MUB1/a MUB3/c MUB2/b MUB3/d MUB0 MUB3/e MUB2/c MUB3/f MUB1/b MUB3/g MUB2/d MUB3/h dummy:MUB3}
+        {dummy:MHD MHD MHZ MHB MHC dummy:MHC}
+        {MSZ3 MSZ2 MSZ1 MSZ0 MHZS MHDS MHCS MHBS MSB0 MSB1 MSB2 MSB3}
+        {MNZ3 MNZ2 MNZ1 MNZ0 MHZN MHDN MHCN MHBN MNB0 MNB1 MNB2 MNB3}
         {dummy:MKZ MKZ MKB dummy:MKB}
         {MIP0 MIP1 MIP2 MIP3 MHIP}
         {MIN0 MIN1 MIN2 MIN3 MHIN}

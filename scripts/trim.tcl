@@ -2,7 +2,7 @@
 
 namespace eval trim {
     variable period 4e-9
-    variable start 8e-9
+    variable start 4e-9
     # mux and strobe after the cycle start, as colctl and the access bench place them
     variable enable_delay 0.45e-9
     variable strobe_delay 1.5e-9
@@ -11,15 +11,23 @@ namespace eval trim {
     # bench current on each of BL0/BLB0: half a cell's read current
     variable common_ua 11.0
     # Each flip point is bisected in a narrow window around its predicted
-    # value, and again over a wide range only when it lands on the window's edge.
+    # value, and again over a wide range only when it lands on the window's
+    # edge. The nominal point, which R14 holds to half a DAC step, ends in a
+    # bracket of 0.25 uA; the untrimmed point and the extremes end in 0.5 uA,
+    # the spread that the read tolerance alone gives (doc/ci_time.rst).
     variable window_ua 2.0
-    variable steps_window 4
+    variable steps_window 3
+    # the nominal point has no prediction but zero, so its window is wider
+    variable window_nominal_ua 4.0
+    variable steps_nominal 5
     variable range_ua 16.0
     variable steps_full 7
     variable range_extreme_ua 8.0
-    variable steps_extreme 6
-    # input-referred DAC step, which predicts the untrimmed point from the code
-    variable step_ua 0.67
+    variable steps_extreme 5
+    # input-referred DAC step, which predicts the untrimmed point from the code:
+    # 0.42 uA from the flip points at the found code and at mid-scale, eight
+    # samples with the drawn leaves extracted
+    variable step_ua 0.42
     # largest time step of the transient
     variable max_step 100p
     # supply and temperature extremes of the residual, after the nominal point
@@ -38,9 +46,20 @@ proc trim::sense_path {root} {
         lappend lines "xcell_$row bl0 blb0 0 vdd 0 bitcell"
         set level [expr {$row % 2 ? "{vdd}" : 0}]
         set other [expr {$row % 2 ? 0 : "{vdd}"}]
-        lappend lines ".ic v(xcell_$row.q)=$level v(xcell_$row.qb)=$other"
+        lappend lines ".nodeset v(xcell_$row.q)=$level v(xcell_$row.qb)=$other"
     }
     lappend lines [sense_instances]
+    # Starting guesses for the operating point, rounded from the one at tt and
+    # 1.2 V, with the latch holding DOUT low and the phases in precharge: the
+    # op then takes about 40 Newton iterations instead of about 500 of gmin
+    # stepping. They are released after the first pass, so the solution is
+    # the circuit's own.
+    lappend lines ".nodeset v(bl0)=0.97 v(blb0)=0.97 v(vpre)=0.97 v(ibias)=0.39" \
+        ".nodeset v(xcore.dl)=0.97 v(xcore.dlb)=0.97 v(xcore.dbl)=0.97 v(xcore.dblb)=0.97" \
+        ".nodeset v(xcore.z)=0.67 v(xcore.zb)=0.67 v(xcore.vzref)=0.66 v(xcore.vbn)=0.39 v(xcore.vbp)=0.66" \
+        ".nodeset v(xcore.gp)=0.49 v(xcore.gn)=0.49 v(xcore.ap)=0.71 v(xcore.an)=0.71" \
+        ".nodeset v(xcore.gr)=0.47 v(xcore.ar)=0.68 v(xcore.gz)=0.34" \
+        ".nodeset v(dout)=0 v(xcore.doutb)=1.2 v(sel_n0)=1.2 v(tsel_n)=1.2 v(zrst)=1.2 v(pre_n)=0 v(sae)=0 v(dwl)=0"
     return [join $lines "\n"]
 }
 
@@ -50,6 +69,30 @@ xprecharge bl0 blb0 pre_n vpre vdd 0 precharge
 xwrite bl0 blb0 0 0 vdd 0 write_driver
 xcore bl0 vpre vpre vpre blb0 vpre vpre vpre sel_n0 vdd vdd vdd tsel_n dwl pre_n zrst sae
 + trim0 trim1 trim2 trim3 half dout vpre ibias vdd 0 sense_core}
+}
+
+# Phase sources of the precharge, mux and strobe, as name and pulse arguments
+# at a supply level (a number, or {vdd} in the deck)
+proc trim::phases {level} {
+    variable period
+    variable start
+    variable enable_delay
+    variable strobe_delay
+    set p [ns $period]
+    return [list \
+        vacc "0 $level [ns $start] 50p 50p [ns [expr {$period / 2}]] $p" \
+        ven "0 $level [ns [expr {$start + $enable_delay}]] 50p 50p [ns [expr {$period / 2 - $enable_delay}]] $p" \
+        vsae "0 $level [ns [expr {$start + $strobe_delay}]] 50p 50p [ns [expr {$period / 2 - $strobe_delay}]] $p"]
+}
+
+proc trim::precise {} {
+    return [expr {[info exists ::env(TRIM_PRECISE)] && $::env(TRIM_PRECISE) eq "1"}]
+}
+
+# The transient, as a deck line (with a leading dot) or a control command
+proc trim::tran {} {
+    variable max_step
+    return "tran 10p 2u 0 [expr {[precise] ? "25p" : $max_step}]"
 }
 
 proc trim::deck {root header netlist supply {path {}}} {
@@ -77,7 +120,8 @@ proc trim::deck {root header netlist supply {path {}}} {
     set word [ns [expr {$start + $word_delay}]]
     set word_width [ns [expr {$period / 2 - $word_delay}]]
     lappend lines [string map [list @P@ [ns $period] @H@ $high @W@ $width @T0@ $first @TE@ $enable \
-        @TS@ $strobe @WS@ $strobe_width @TW@ $word @WW@ $word_width @ICM@ ${common_ua}u] {
+        @TS@ $strobe @WS@ $strobe_width @TW@ $word @WW@ $word_width @ICM@ ${common_ua}u \
+        @PULSES@ [join [lmap {name wave} [phases "{vdd}"] {set _ "$name [string range $name 1 end]_s 0 pulse($wave)"}] "\n"]] {
 * supplies and bias
 vdd vdd 0 {vdd}
 vbench vddb 0 {vdd}
@@ -94,9 +138,7 @@ bblb blb0 0 i = v(iblb_set) * v(word)
 * phase timing: precharge releases at each cycle start, the mux input and Z
 * reset later, the strobe at the fixed delay; all through kit cells. DWL
 * rises with the cycle start, as colctl drives it.
-vacc acc_s 0 pulse(0 {vdd} @T0@ 50p 50p @H@ @P@)
-ven en_s 0 pulse(0 {vdd} @TE@ 50p 50p @W@ @P@)
-vsae sae_s 0 pulse(0 {vdd} @TS@ 50p 50p @WS@ @P@)
+@PULSES@
 vread read_s 0 dc {vdd}
 vtest test_s 0 dc 0
 xbacc pre_n acc_s vddb 0 sg13g2_buf_4
@@ -128,11 +170,10 @@ xwire a vss cparasitic c=10f
     # 1e-4 in 8 of 8 samples, flip points within 0.5 uA, in half the time
     # (doc/ci_time.rst); TRIM_PRECISE=1 (make trim-precise) keeps the
     # project's reltol 1e-4 and a 25 ps step
-    if {[info exists ::env(TRIM_PRECISE)] && $::env(TRIM_PRECISE) eq "1"} {
-        lappend lines ".tran 10p 2u 0 25p"
-    } else {
-        lappend lines ".options reltol=1e-3" ".tran 10p 2u 0 $max_step"
+    if {![precise]} {
+        lappend lines ".options reltol=1e-3"
     }
+    lappend lines ".[tran]"
     lappend lines ".control" "set num_threads=1"
     lappend lines {*}[search_script $supply]
     lappend lines ".endc" ".end"
@@ -191,15 +232,21 @@ proc trim::bisection {label {center 0} {range {}} {steps {}}} {
 # Bisection in the window, then over the wide range if the window's edge
 # held the flip point. Only the last one is printed, so the log reader
 # applies its edge check to the range that was used.
-proc trim::window {label center wide_range wide_steps} {
+proc trim::window {label center wide_range wide_steps {window {}} {steps {}}} {
     variable window_ua
     variable steps_window
+    if {$window eq {}} {
+        set window $window_ua
+    }
+    if {$steps eq {}} {
+        set steps $steps_window
+    }
     set lines [list "let center = $center"]
-    lappend lines {*}[bisection_steps $window_ua $steps_window]
-    lappend lines "let edge = abs(flip - center) gt ($window_ua - abs(high - low))" "if edge"
+    lappend lines {*}[bisection_steps $window $steps]
+    lappend lines "let edge = abs(flip - center) gt ($window - abs(high - low))" "if edge"
     lappend lines {*}[bisection_steps $wide_range $wide_steps]
     lappend lines "echo \"flip $label \$&flip \$&low \$&high \$&center $wide_range\"" "else" \
-        "echo \"flip $label \$&flip \$&low \$&high \$&center $window_ua\"" "end"
+        "echo \"flip $label \$&flip \$&low \$&high \$&center $window\"" "end"
     return $lines
 }
 
@@ -246,6 +293,8 @@ proc trim::search_script {supply} {
     variable range_extreme_ua
     variable steps_extreme
     variable step_ua
+    variable window_nominal_ua
+    variable steps_nominal
     set lines [list "let supply = $supply" "let tstop = [ns [expr {$start - $trim::period / 2}]]" \
         "stop when time > \$&tstop" "run"]
 
@@ -258,7 +307,7 @@ proc trim::search_script {supply} {
     # reach, so the flip point lies outside the window: the wide range at once.
     lappend lines "let saturated = abs(code - 7.5) gt 7" "if saturated"
     lappend lines {*}[bisection nominal] "else"
-    lappend lines {*}[window nominal 0 $range_ua $steps_full]
+    lappend lines {*}[window nominal 0 $range_ua $steps_full $window_nominal_ua $steps_nominal]
     lappend lines "end"
     lappend lines "set center_found = \$&flip" "let predicted = flip - (code - 7.5) * $step_ua"
 
@@ -266,16 +315,19 @@ proc trim::search_script {supply} {
     lappend lines {*}[set_code 8 1]
     lappend lines {*}[window untrimmed predicted $range_ua $steps_full]
 
-    # the fused code at the extremes, near the nominal flip point: a new
-    # transient each, mismatch kept. The temperature is set after the reset,
-    # which would restore the .temp of the header.
+    # The fused code at the extremes, near the nominal flip point: a new
+    # transient each, from its own operating point. The supply sources are
+    # altered and the netlist is not read again, so the mismatch draw stays.
     foreach extreme $extremes {
         lassign $extreme supply temperature
-        lappend lines "alterparam vdd = $supply" "reset" "option temp = $temperature"
+        lappend lines "option temp = $temperature" "alter vdd dc = $supply" "alter vbench dc = $supply"
+        foreach {name wave} [phases $supply] {
+            lappend lines "alter @$name\[pulse\] = \[ $wave \]"
+        }
         lappend lines "let supply = $supply" "let code = \$code_found"
-        lappend lines {*}[apply_code] {*}[set_mode read]
+        lappend lines {*}[apply_code] "alter vhalf dc = 0" {*}[set_mode read]
         lappend lines "let tstop = [ns [expr {$start - $trim::period / 2}]]" "delete all" \
-            "stop when time > \$&tstop" "run"
+            "stop when time > \$&tstop" [tran]
         lappend lines {*}[window "v${supply}_t$temperature" "\$center_found" $range_extreme_ua $steps_extreme]
     }
     return $lines

@@ -90,14 +90,15 @@ proc flip_range {text label} {
     return none
 }
 
-# Each window resolves 4 uA in 16 steps, so a flip point is known to 0.13 uA.
+# The nominal window resolves 8 uA in 32 steps (0.25 uA), the others 4 uA in
+# 8 steps (0.5 uA), so each flip point is known to half its bracket.
 test search-known-offset {the deck finds the known flip points and code in narrow windows} -body {
     set text [run_path trimrun]
     set result [trim::evaluate $text]
-    list [expr {abs([dict get $result untrimmed] - 1.30) < 0.13}] \
-        [expr {abs([dict get $result residual] - 0.05) < 0.13}] [dict get $result report code] \
+    list [expr {abs([dict get $result untrimmed] - 1.30) < 0.26}] \
+        [expr {abs([dict get $result residual] - 0.05) < 0.26}] [dict get $result report code] \
         [flip_range $text untrimmed] [flip_range $text nominal]
-} -result {1 1 5 2.0 2.0}
+} -result {1 1 5 2.0 4.0}
 
 # A DAC step assumed four times too large predicts the untrimmed point at
 # 0.05 + 2.5 x 2.68 = 6.75 uA, so its window misses 1.3 uA and the wide
@@ -110,7 +111,7 @@ test search-wide-retry {a flip point outside its window is found over the wide r
     set result [trim::evaluate $text]
     list [expr {abs([dict get $result untrimmed] - 1.30) < 0.26}] [flip_range $text untrimmed] \
         [flip_range $text nominal]
-} -result {1 16.0 2.0}
+} -result {1 16.0 4.0}
 
 test evaluate-window-known {a narrow window off zero gives its flip point} -body {
     set text "code 7\nflip untrimmed 0.35 0.3 0.4 0.29 2.0\nflip nominal 0.1 0.05 0.15 0 2.0"
@@ -129,19 +130,24 @@ test evaluate-window-garbled {a flip line without its range fails} -body {
     trim::evaluate "[log_with $good]\nflip nominal 0.1 0.05 0.15 0"
 } -returnCodes error -match glob -result {garbled flip line*}
 
-test extremes-temperature-after-reset {each extreme sets its temperature after the reset that rebuilds it} -body {
+# Each extreme is a new transient of the same netlist, so the mismatch draw
+# stays: its temperature, both supplies, the phase sources' level and HALF off
+# are set before it starts, and nothing reads the netlist again.
+test extremes-new-transient {each extreme sets its temperature and supplies, then starts a transient} -body {
     set lines [split [trim::deck $root header.spice netlist.spice 1.2 "* no path"] "\n"]
     set steps {}
-    foreach at [lsearch -all -glob $lines "alterparam vdd = *"] {
-        lappend steps [lrange $lines $at [expr {$at + 2}]]
+    foreach at [lsearch -all -glob $lines "option temp = *"] {
+        set end [lsearch -start $at -glob $lines "tran *"]
+        set block [lrange $lines $at $end]
+        set temperature [lindex [lindex $block 0] end]
+        set supply [lindex [lsearch -inline -glob $block "alter vdd dc = *"] end]
+        lappend steps [list $supply $temperature \
+            [expr {[lsearch -exact $block "alter vbench dc = $supply"] >= 0}] \
+            [llength [lsearch -all -glob $block "alter @v*\\\[pulse\\\] = \\\[ 0 $supply *"]] \
+            [expr {[lsearch -exact $block "alter vhalf dc = 0"] >= 0}]]
     }
-    set expected {}
-    foreach extreme $trim::extremes {
-        lassign $extreme supply temperature
-        lappend expected [list "alterparam vdd = $supply" reset "option temp = $temperature"]
-    }
-    expr {$steps eq $expected}
-} -result 1
+    list $steps [lsearch -all -regexp $lines {^(reset|alterparam)}]
+} -result [list [lmap extreme $trim::extremes {list {*}$extreme 1 3 1}] {}]
 
 set failed $tcltest::numTests(Failed)
 cleanupTests

@@ -33,7 +33,50 @@ transient search and read of the trim bench: in how the extracted
 capacitances on Z, ZB and the DAC's internal nodes settle after a code
 change or a strobe, or in the latch, not in the DAC's static currents.
 
-Cause: not found yet.
+Cause: the steering switches carried each bit's source node between Z and
+ZB. Drawn, those nodes are long Metal3 tracks that join the fingers of each
+unit across the row: 14, 19, 26 and 32 fF for bits 0 to 3 in the
+extraction, against about 11 fF of wiring on Z inside the DAC. Between the
+release of ZRST and the strobe, Z and ZB rise together by about 75 mV (tt,
+sample 9 of the CI run, traced in a deck made from the trim bench at codes 8
+and 15). A capacitance that the code moves to one side converts that common
+rise into a difference: 32 fF times 75 mV is 2.4 fC, more than the 1.9 fC
+that seven codes of DAC current put on Z in the 0.9 ns before the strobe.
+Above mid-scale the two cancel, so codes 8 to 15 barely moved the flip
+point (sample 9: -5.4 uA at codes 8 and 12, -5.9 uA at 15). The same deck
+with the wiring capacitance of the four source nodes deleted gave even steps
+of 0.5 uA from code 0 to code 15 (-10.6, -6.6 and -2.6 uA at codes 0, 8 and
+15). The schematic has no such wiring, so it showed no such steps.
 
-Status: open; the offset_residual row stays in signoff/pending with the
-CI figure.
+First fix, kept in part: each bit has a unit on Z and an equal unit on ZB,
+whose drains stay on their side, and a switch in each unit's source turns
+one of the two on. Z and ZB then carry the same capacitance at every code.
+Without a pull-down, a unit switched off kept its source floating, and it
+fed its side from the source's charge for several ns: the first decision
+after a code change was wrong (sample 7 at code 15 bisected to -0.125 uA
+right after the change and to +4.125 uA in the next bisection at the same
+code), so the search in test mode, which changes the code every cycle, went
+wrong too.
+
+Fix: each unit's source is driven by an inverter from VDD, so a unit that
+is turned off has its source at VSS at once; a bit's Z and ZB copies switch
+together, and their channel charges cancel on VBP. HALF uses four half
+units in the same way (doc/failures/trim_dac_single_ended.rst). The leaf
+stays DRC-clean and LVS-matched in signoff/sense_amp.toml.
+
+Result, drawn leaves extracted, tt, trim bench (signoff sim, 8 samples and
+the matched part): the matched part's search ends at code 5, with a nominal
+residual of +0.125 uA (half a step is 0.21 uA) and -1.0 to +0.5 uA at the
+four extremes. With mismatch, the six samples inside the DAC's range end
+within -0.625 to +0.125 uA of zero at 1.2 V, 27 C, against -5.9 to +4.1 uA
+before; the input step is 0.42 uA per code, the same above and below
+mid-scale. Samples 1 and 6 (untrimmed +6.4 and +11.7 uA) lie outside the
+range of +-3.2 uA and end at code 0. The residual at the extremes reaches
+1.9 uA, and repeated bisections at 1.08 V, 0 C of sample 2 at its code gave
++2.06, -0.06 and +0.69 uA: at that corner the decision depends on the
+previous ones by up to 1 uA (the Z and latch memory of the residual
+budget, doc/offset_budget.rst), so the extremes are bisected to 0.5 uA.
+
+Status: the steps are even; the offset_residual row stays open
+(signoff/pending) for the DAC's range against the untrimmed spread and
+for the drift and memory at the extremes.

@@ -9,8 +9,9 @@ regulated cascode (RGC), takes the cell's read current instead, and integrates
 the difference of the two bitline currents with opposite signs on a pair of
 high-impedance nodes Z and ZB. A StrongARM latch compares Z with ZB at one
 fixed strobe delay after the clock edge. A differential 4-bit current DAC,
-whose units are steered between Z and ZB, cancels the offset of the CDU and
-the latch, with a code found in test mode and blown into fuses.
+in which each bit sends its current to Z or to ZB from a pair of equal
+units, cancels the offset of the CDU and the latch, with a code found in
+test mode and blown into fuses.
 
 This version holds one column group at transistor level: four columns of
 sixteen 6T cells, with the other 112 rows of each bitline lumped into a load
