@@ -28,8 +28,9 @@ sf_hot, 100 C +20.6 mV     -10.9 mV     0.20 ns (read of 0)
 
 The reads of 1 and 0 differ by a common +5 to +8 mV: the untrimmed
 systematic offset of the drawn CDU and DAC at mid-scale, which the trim
-search of a real part removes (the matched part's search ends at code 1
-or 2, trim bench at tt with `--samples 0`). The signal itself, half the
+search of a real part removes (the matched part's search ended at code 1
+or 2 with the steering DAC, and ends at code 5 with the source-switched
+one; trim bench at tt with `--samples 0`). The signal itself, half the
 difference, is 12 mV at ss_cold and 100 C and 45 mV at tt and 0 C.
 
 What the latch needs
@@ -55,6 +56,12 @@ time of that corner. At mid-scale the systematic offset
 takes 5 mV of the 12 mV there; at the trimmed code the margin is larger,
 but the benches do not run at it yet, because the trim controller that
 would drive TRIM is not built.
+
+In the CI run on commit 95f3ae6, with the source-switched DAC, the reads
+of 0 at ss_cold and 100 C settle 1.888 to 1.928 ns after the word line
+rises, 0.07 to 0.11 ns before it falls, and every read and all 80
+checkerboard bits are correct at every corner. The first read of the bench
+no longer changes DOUT there, so it gives no access time.
 
 Runs: access at tt, ss_cold and sf_hot (0 and 100 C), extracted leaves,
 reltol 1e-3; checkerboard at ss_cold, extracted; the latch alone,

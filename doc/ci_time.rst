@@ -158,3 +158,9 @@ bracket.
 Runs: stability and rin at every corner, trim at tt with eight samples and
 without mismatch, all with the source-switched trim DAC and extracted
 leaves; `rusage all` on decks cut from the stability and trim runs.
+
+The clean-clone CI run on commit 95f3ae6, with all of these and the
+source-switched DAC, took 90.3 CPU-minutes and 14.0 minutes on 8 cores
+(trim 35.7, checkerboard 25.6, access 10.9, stability 6.8 CPU-minutes by
+the wall times of their run folders; the README's CPU table has the rest).
+

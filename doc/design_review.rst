@@ -289,3 +289,40 @@ the fixes reach are in the README's results table and in signoff/pending.
        the read and trim benches run at reltol 1e-3 (doc/ci_time.rst), and
        the circuit fault aims at the rin bench.
      - CPU table in the README
+
+The trim DAC changed once more after its layout was simulated, and the
+change was reviewed in the same way, by cases worked on the drawn and
+extracted leaves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R28
+     - Drawn, the steering switches carry each bit's source wiring (14 to
+       32 fF) from ZB to Z with the code. Z and ZB rise together by about
+       75 mV between reset and strobe, so bit 3's wiring outweighs seven
+       codes of current, and codes 8 to 15 barely move the flip point.
+     - blocks
+     - Each bit has a unit on Z and an equal unit on ZB, whose drains stay
+       on their side; the code turns one of them on at its source, so Z
+       and ZB keep the same capacitance at every code
+       (doc/failures/trim_dac_drawn_steps.rst).
+     - trim (the matched part, and the input step per code in the
+       samples)
+   * - R29
+     - A unit turned off at a floating source keeps feeding its side for
+       several ns, so the first decision after a code change is wrong,
+       and the search changes the code every cycle.
+     - blocks
+     - An inverter from VDD drives each unit's source, so a unit turned
+       off stops at once. A bit's two units switch together, so their
+       channel charges cancel on VBP, the total into Z and ZB does not
+       change with the code, and codes still change while ZRST holds Z
+       (R13).
+     - trim (search in test mode)

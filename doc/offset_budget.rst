@@ -247,3 +247,18 @@ the shunts and copies carry about two thirds of today's current, every
 sensitivity above falls by about 0.8, and the inputs and copies save about
 60 uA. The larger part of the gap has to come from the CDU's own changes
 (IB, copy ratio, mirror bandwidth), which are made in parallel.
+
+The drawn DAC
+-------------
+
+With the drawn leaves extracted and the source-switched DAC
+(doc/failures/trim_dac_drawn_steps.rst), one code moves the read-mode flip
+point by 0.42 uA, so the range is about 3.2 uA on either side of the
+untrimmed point and half a step is 0.21 uA. The 40-sample CI run on commit
+95f3ae6 gave an untrimmed spread of -10.2 to +15.4 uA (mean +2.1, sigma
+5.1), four times the sigma that the residual budget allows, and 10 samples
+fell outside the range. The 30 inside it ended within -1.4 to +0.6 uA of
+zero at 1.2 V and 27 C. A range that covered this spread would need a step
+near 2.7 uA with four bits, which the quantization term cannot take, so the
+budget holds only once the CDU's spread comes down to its 1.2 uA.
+

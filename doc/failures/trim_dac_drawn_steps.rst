@@ -77,6 +77,12 @@ range of +-3.2 uA and end at code 0. The residual at the extremes reaches
 previous ones by up to 1 uA (the Z and latch memory of the residual
 budget, doc/offset_budget.rst), so the extremes are bisected to 0.5 uA.
 
+In the 40-sample CI run on commit 95f3ae6 the residual reached 11.4 uA
+(sample 40, untrimmed +15.4 uA) and 20 of 40 samples missed 1.5 uA,
+against 36 of 40 before. Ten samples lie outside the range; the 30 inside
+it end within -1.4 to +0.6 uA at 1.2 V and 27 C, and 12 of them miss
+1.5 uA at an extreme (2.4 uA worst).
+
 Status: the steps are even; the offset_residual row stays open
 (signoff/pending) for the DAC's range against the untrimmed spread and
 for the drift and memory at the extremes.

@@ -46,19 +46,19 @@ Block diagram
 Results
 -------
 
-Two runs of the same design (the sizes of commit 7271fac) side by side:
+Two runs side by side:
 
 - Extracted: the `signoff run` of signoff/tinyreadpath.toml that .ci/run
-  made on a clean clone of commit 7271fac, with the four drawn leaves
+  made on a clean clone of commit 95f3ae6, with the four drawn leaves
   extracted (capacitance only) and the rest as schematics. These are the
-  figures that sign-off judges. The final CI run, on commit 9d95f32 (the
-  same sizes; documents, pending reasons and bench structure changed), gave
-  the same values for every row, to the last digit of signoff's values.csv.
+  figures that sign-off judges.
 - Schematic: `signoff sim signoff/tinyreadpath.toml access checkerboard
-  stability startup rin current headroom --schematic` on the same sizes
-  (commit a94666d; the benches then differed only in the current bench's
-  tolerance, reltol 1e-4). The leaf schematics carry no wire loads; the
-  estimated loads between the leaves in spice/sense_core.spice are in both.
+  stability startup rin current headroom --schematic` on commit a94666d,
+  whose sizes are those of 95f3ae6 except for the trim DAC, which was then
+  the steering one (doc/failures/trim_dac_drawn_steps.rst); the current
+  bench then ran at reltol 1e-4. The leaf schematics carry no wire loads;
+  the estimated loads between the leaves in spice/sense_core.spice are in
+  both.
 
 Both at the five corners of the specification (tt, ss_cold, ff_hot, sf_hot,
 fs_cold), access also at 0 C and 100 C at each. The worst value is given
@@ -66,35 +66,40 @@ with its corner.
 
 | Row | Limit | Schematic | Extracted | Status |
 |---|---|---|---|---|
-| access_time (ns) | at most 2.5 | 1.718 at ss_cold, 100 C (1.367 to 1.718) | 1.991 at ss_cold, 100 C (1.446 to 1.991) | met |
-| access_time_stretch (ns) | at most 1.5 (stretch) | 1.718 | 1.991 | missed (8 of 10 extracted runs) |
+| access_time (ns) | at most 2.5 | 1.718 at ss_cold, 100 C (1.367 to 1.718) | 1.928 at ss_cold, 100 C (1.440 to 1.928) | met |
+| access_time_stretch (ns) | at most 1.5 (stretch) | 1.718 | 1.928 | missed (8 of 10 extracted runs) |
 | bitline_swing (mV) | at most 50 (stretch) | 67.7 at ff_hot, 0 C (39.3 to 67.7) | 64.9 at ff_hot, 0 C (40.3 to 64.9) | missed |
-| precharge_error (mV), own row | at most 5 | 32.6 at fs_cold, 0 C (19.8 to 32.6) | 40.4 at fs_cold, 0 C (26.1 to 40.4) | open |
-| input_resistance (ohm) | at most 1000 | 516 at sf_hot (367 to 516) | 578 at sf_hot (414 to 578) | met |
+| precharge_error (mV), own row | at most 5 | 32.6 at fs_cold, 0 C (19.8 to 32.6) | 40.4 at fs_cold, 0 C (26.0 to 40.4) | open |
+| input_resistance (ohm) | at most 1000 | 516 at sf_hot (367 to 516) | 578 at sf_hot (413 to 578) | met |
 | pm_rgc (deg) | 50 to 180 | 73.9 at ff_hot (73.9 to 78.4) | 72.2 at ff_hot (72.2 to 76.5) | met |
 | pm_other_loops (deg) | 50 to 180 | 51.7 at ff_hot (51.7 to 55.7) | 52.3 at ff_hot (52.3 to 55.0) | met |
-| startup (ns) | at most 1000 | 53.2 at sf_hot (32.5 to 53.2) | 61.2 at sf_hot (39.5 to 61.2) | met |
+| startup (ns) | at most 1000 | 53.2 at sf_hot (32.5 to 53.2) | 62.2 at sf_hot (39.5 to 62.2) | met |
 | function_tt (bits) | at least 80 | 80 at tt | 80 at tt | met |
 | checkerboard (bits) | at least 80 | 80 at every corner | 80 at every corner | met |
-| supply_current (uA) | at most 400 | 470.7 at tt | 503.8 at tt | open |
-| offset_untrimmed (uA) | reported | -9.0 to 9.0, sigma 3.8 (40 samples, commit ec45210) | -10.8 to 13.5, mean 2.9, sigma 4.6 (40 samples) | reported |
-| offset_residual (uA) | at most 1.5 | 4.5 (40 samples, commit ec45210) | 10.1 (sample 20), 36 of 40 above 1.5 | open |
+| supply_current (uA) | at most 400 | 470.7 at tt | 503.6 at tt | open |
+| offset_untrimmed (uA) | reported | -9.0 to 9.0, sigma 3.8 (40 samples, commit ec45210) | -10.2 to 15.4, mean 2.1, sigma 5.1 (40 samples) | reported |
+| offset_residual (uA) | at most 1.5 | 4.5 (40 samples, commit ec45210) | 11.4 (sample 40), 20 of 40 above 1.5 | open |
 | saturation_margin (mV), own row | at least 50 | -22.8 at ff_hot (make headroom) | no figure (signoff/pending, tool:) | open |
 | saturation_margin_tt_extremes (mV), own row | at least 50 | -3.0 at tt, 1.08 V, 100 C (make headroom) | no figure | open |
-| input_resistance_drawn (ohm), signoff/sense_amp.toml | at most 1000 | | 579 at sf_hot (cdu alone, rin_cdu bench) | met |
+| input_resistance_drawn (ohm), signoff/sense_amp.toml | at most 1000 | | 579 at sf_hot (414 to 579, cdu alone, rin_cdu bench) | met |
 | model_agreement, logic and flow rows | | | | not built yet |
 
 The schematic trim figures are from a 40-sample run on an earlier design
-(commit ec45210), before the latch, VZREF and layout changes; the trim bench
-was not run on the schematic for these sizes. The saturation margins come
-from `make headroom`, on the schematic netlists, because the devices of an
-extracted cell are renumbered (signoff/pending); at the other corners they
-are 9.7 mV at sf_hot, 15.0 at ss_cold, 50.4 at fs_cold and 50.9 at tt.
+(commit ec45210), before the latch, VZREF, DAC and layout changes; the trim
+bench was not run on the schematic for these sizes. Of the 40 extracted
+samples, 10 lie outside the DAC's range of about 3.2 uA on either side and
+end at code 0 or 15; the other 30 end within -1.4 to +0.6 uA at 1.2 V and
+27 C, and 12 of them miss 1.5 uA at a supply and temperature extreme. The
+saturation margins come from `make headroom` in the same CI run, on the
+schematic netlists, because the devices of an extracted cell are
+renumbered (signoff/pending); at the other corners they are 9.7 mV at
+sf_hot, 15.2 at ss_cold, 50.4 at fs_cold and 50.9 at tt.
 
 The drawn leaves pass DRC and LVS in signoff/sense_amp.toml (doc/layout.rst),
 and both planted faults are caught: the layout fault (a DAC drain on the
 wrong track) by LVS of trim_dac, the circuit fault (the P and N boosters
-without their compensation capacitors) by input_resistance, which reached
+without their compensation capacitors) by input_resistance (both in the CI
+run on 95f3ae6), which reached
 6.6 kohm at tt in a trial run of the patch on commit 55539b4.
 
 The open rows and the parts not built yet are listed in signoff/pending,
@@ -185,47 +190,54 @@ Layout of the repository
 CPU time
 --------
 
-The final CI run (clean clone of commit 9d95f32, 8 cores) took 17.9
-minutes and 121.6 CPU-minutes (user and system time of the whole
-`.ci/run`), against the plan's 100 CPU-minutes; its figures equal those of
-the results table. Each run is one ngspice thread; its time below is the
-wall time of its run folder, with eight runs at once.
+The final CI run (clean clone of commit 95f3ae6, 8 cores) took 14.0
+minutes and 90.3 CPU-minutes (user and system time of the whole
+`.ci/run`), against the plan's 100 CPU-minutes. Each run is one ngspice
+thread; its time below is the wall time of its run folder, with eight runs
+at once.
 
 | Bench | Runs | Plan (CPU-minutes) | Measured (CPU-minutes) | Longest run (minutes) |
 |---|---|---|---|---|
-| trim | 40 | 30 | 52.3 | 1.9 |
-| checkerboard | 5 | 15 | 23.0 | 5.0 (tt) |
-| access | 10 | 10 | 13.3 | 1.6 |
-| stability | 5 | 10.5 with the three below | 14.4 | 3.3 |
-| startup | 5 | | 4.1 | 0.9 |
-| rin | 5 | | 3.1 | 0.7 |
-| current | 1 | | 1.8 | 1.8 |
-| headroom (signoff run, no figure on the extracted cells) | 9 | | 2.2 | 0.3 |
-| sense_amp: DRC, LVS, extraction, rin_cdu, its fault | | 4 | about 1.5 | |
-| fault cdu_booster_cap (rin at five corners) | 5 | 12 | about 3 | |
-| make all, Tcl tests, make headroom on the schematic | | | about 4 | |
+| trim | 40 | 30 | 35.7 | 1.2 |
+| checkerboard | 5 | 15 | 25.6 | 5.4 (tt) |
+| access | 10 | 10 | 10.9 | 1.2 |
+| stability | 5 | 10.5 with the three below | 6.8 | 3.3 (fs_cold) |
+| startup | 5 | | 3.2 | 0.7 |
+| rin | 5 | | 1.3 | 0.7 |
+| current | 1 | | 1.7 | 1.7 |
+| headroom (signoff run, no figure on the extracted cells) | 9 | | 1.3 | 0.3 |
+| sense_amp: DRC, LVS, extraction, rin_cdu, its fault | | 4 | about 1 | |
+| fault cdu_booster_cap (rin at five corners) | 5 | 12 | about 3.5 (43 s for the five runs at once) | |
+| make all, Tcl tests, make headroom on the schematic | | | about 2 | |
 
-Every run is under the 8-minute cap. The CPU total is over the plan,
-mostly in the trim and checkerboard runs, whose extracted cdu has 245
-devices where its schematic has 92 (doc/ci_time.rst); it is listed in
-signoff/pending. The rows marked "about" are estimated from the wall times
-of their steps in the CI log, not measured per step. Earlier clean-clone
-runs of nearly the same decks took 108.2 (a94666d), 114.6 (7271fac) and
-128.4 (e2bebb0) CPU-minutes: on this machine the same decks vary by more
-than 10 % from run to run.
+Every run is under the 8-minute cap. The previous final run (commit
+9d95f32) took 121.6 CPU-minutes. Three changes brought it under the plan:
+starting guesses for the operating points of the stability, rin, headroom
+and trim benches, which had each spent 200 to 500 Newton iterations in
+gmin stepping; trim extremes that start a new transient without reading
+the netlist again; and brackets of 0.5 uA for the untrimmed point and the
+extremes (doc/ci_time.rst). The rows marked "about" are estimated from
+the wall times of their steps in the CI log, not measured per step. The
+wall times add up to a little more than the measured total, because a run
+also waits for a core. On this machine the same decks have varied by more than 10 %
+from run to run (108.2 to 128.4 CPU-minutes for nearly the same decks
+before these changes).
 
 Known weaknesses
 ----------------
 
 Each of these is open, and the run that showed it is named.
 
-- The trim residual is far from its row with the drawn leaves: 10.1 uA
-  worst of 40, and 18 samples end at code 0. The DAC steps are uneven as
-  simulated with the drawn leaves, and the drawn core adds about +2.6 uA
-  of systematic offset (CI run; doc/failures/trim_dac_drawn_steps.rst).
-  The trim bench runs at reltol 1e-3, which moves flip points by up to
-  0.5 uA against 1e-4 (doc/ci_time.rst).
-- The supply current is 503 uA at tt with the drawn leaves (471 uA on the
+- The trim residual is far from its row: 11.4 uA worst of 40 with the
+  drawn leaves, because the untrimmed spread (sigma 5.1 uA) is much wider
+  than the DAC's range of about 3.2 uA on either side, and 10 samples end
+  at code 0 or 15. Inside the range the search ends within -1.4 to
+  +0.6 uA, but the flip point moves by up to 2.4 uA at the supply and
+  temperature extremes, and at 1.08 V, 0 C a decision depends on the ones
+  before it by up to 1 uA (CI run on 95f3ae6;
+  doc/failures/trim_dac_drawn_steps.rst). The trim bench runs at reltol
+  1e-3 (doc/ci_time.rst).
+- The supply current is 504 uA at tt with the drawn leaves (471 uA on the
   schematic) against 400 uA, after three recorded attempts
   (doc/failures/supply_current.rst).
 - The bitlines are 26 to 40 mV from the clamp when the mux opens, because
@@ -235,9 +247,9 @@ Each of these is open, and the run that showed it is named.
   100 C (make headroom, schematic), and signoff gives no saturation figure
   for the extracted cells (signoff/pending).
 - The read benches hold TRIM at mid-scale, so the drawn core's systematic
-  offset stays in them: at ss_cold and 100 C a read of 0 settles only
-  0.10 ns before the word line falls, and the first read after start-up
-  as it falls (doc/charge_budget.rst).
+  offset stays in them: at ss_cold and 100 C the reads of 0 settle only
+  0.07 to 0.11 ns before the word line falls (CI run on 95f3ae6;
+  doc/charge_budget.rst).
 - The drawn cdu is large (56,500 um2) and every finger is its own extracted
   device, which more than doubles the time of every bench that holds it.
 - The trim controller, the model, the logic bench and the flow are not
