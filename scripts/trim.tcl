@@ -98,11 +98,8 @@ proc trim::tran {} {
 proc trim::deck {root header netlist supply {path {}}} {
     variable period
     variable start
-    variable enable_delay
-    variable strobe_delay
     variable word_delay
     variable common_ua
-    variable max_step
     if {$path eq {}} {
         set path [sense_path $root]
     }
@@ -111,16 +108,9 @@ proc trim::deck {root header netlist supply {path {}}} {
     lappend lines ".include $header" ".include $netlist"
     lappend lines ".include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     lappend lines $path
-    set high [ns [expr {$period / 2}]]
-    set width [ns [expr {$period / 2 - $enable_delay}]]
-    set first [ns $start]
-    set enable [ns [expr {$start + $enable_delay}]]
-    set strobe [ns [expr {$start + $strobe_delay}]]
-    set strobe_width [ns [expr {$period / 2 - $strobe_delay}]]
     set word [ns [expr {$start + $word_delay}]]
     set word_width [ns [expr {$period / 2 - $word_delay}]]
-    lappend lines [string map [list @P@ [ns $period] @H@ $high @W@ $width @T0@ $first @TE@ $enable \
-        @TS@ $strobe @WS@ $strobe_width @TW@ $word @WW@ $word_width @ICM@ ${common_ua}u \
+    lappend lines [string map [list @P@ [ns $period] @TW@ $word @WW@ $word_width @ICM@ ${common_ua}u \
         @PULSES@ [join [lmap {name wave} [phases "{vdd}"] {set _ "$name [string range $name 1 end]_s 0 pulse($wave)"}] "\n"]] {
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -324,8 +314,7 @@ proc trim::search_script {supply} {
         foreach {name wave} [phases $supply] {
             lappend lines "alter @$name\[pulse\] = \[ $wave \]"
         }
-        lappend lines "let supply = $supply" "let code = \$code_found"
-        lappend lines {*}[apply_code] "alter vhalf dc = 0" {*}[set_mode read]
+        lappend lines "let supply = $supply" {*}[set_code "\$code_found" 0] {*}[set_mode read]
         lappend lines "let tstop = [ns [expr {$start - $trim::period / 2}]]" "delete all" \
             "stop when time > \$&tstop" [tran]
         lappend lines {*}[window "v${supply}_t$temperature" "\$center_found" $range_extreme_ua $steps_extreme]
