@@ -163,4 +163,5 @@ The clean-clone CI run on commit 95f3ae6, with all of these and the
 source-switched DAC, took 90.3 CPU-minutes and 14.0 minutes on 8 cores
 (trim 35.7, checkerboard 25.6, access 10.9, stability 6.8 CPU-minutes by
 the wall times of their run folders; the README's CPU table has the rest).
-
+The final run, on commit 44d995f (the cell guesses moved into one shared
+file), took 88.5 CPU-minutes and 13.7 minutes, with the same figures.

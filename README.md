@@ -51,7 +51,9 @@ Two runs side by side:
 - Extracted: the `signoff run` of signoff/tinyreadpath.toml that .ci/run
   made on a clean clone of commit 95f3ae6, with the four drawn leaves
   extracted (capacitance only) and the rest as schematics. These are the
-  figures that sign-off judges.
+  figures that sign-off judges. The final CI run, on commit 44d995f (the
+  same decks with the cell guesses in one shared file), gave the same
+  values for every row of both configurations.
 - Schematic: `signoff sim signoff/tinyreadpath.toml access checkerboard
   stability startup rin current headroom --schematic` on commit a94666d,
   whose sizes are those of 95f3ae6 except for the trim DAC, which was then
@@ -190,28 +192,30 @@ Layout of the repository
 CPU time
 --------
 
-The final CI run (clean clone of commit 95f3ae6, 8 cores) took 14.0
-minutes and 90.3 CPU-minutes (user and system time of the whole
+The final CI run (clean clone of commit 44d995f, 8 cores) took 13.7
+minutes and 88.5 CPU-minutes (user and system time of the whole
 `.ci/run`), against the plan's 100 CPU-minutes. Each run is one ngspice
 thread; its time below is the wall time of its run folder, with eight runs
 at once.
 
 | Bench | Runs | Plan (CPU-minutes) | Measured (CPU-minutes) | Longest run (minutes) |
 |---|---|---|---|---|
-| trim | 40 | 30 | 35.7 | 1.2 |
-| checkerboard | 5 | 15 | 25.6 | 5.4 (tt) |
-| access | 10 | 10 | 10.9 | 1.2 |
-| stability | 5 | 10.5 with the three below | 6.8 | 3.3 (fs_cold) |
-| startup | 5 | | 3.2 | 0.7 |
-| rin | 5 | | 1.3 | 0.7 |
-| current | 1 | | 1.7 | 1.7 |
-| headroom (signoff run, no figure on the extracted cells) | 9 | | 1.3 | 0.3 |
+| trim | 40 | 30 | 35.8 | 1.1 |
+| checkerboard | 5 | 15 | 21.2 | 4.5 (ff_hot) |
+| access | 10 | 10 | 12.5 | 1.4 |
+| stability | 5 | 10.5 with the three below | 7.0 | 3.6 (fs_cold) |
+| startup | 5 | | 3.7 | 0.7 |
+| rin | 5 | | 1.2 | 0.6 |
+| current | 1 | | 1.5 | 1.5 |
+| headroom (signoff run, no figure on the extracted cells) | 9 | | 1.1 | 0.2 |
 | sense_amp: DRC, LVS, extraction, rin_cdu, its fault | | 4 | about 1 | |
-| fault cdu_booster_cap (rin at five corners) | 5 | 12 | about 3.5 (43 s for the five runs at once) | |
+| fault cdu_booster_cap (rin at five corners) | 5 | 12 | about 3.5 (41 s for the five runs at once) | |
 | make all, Tcl tests, make headroom on the schematic | | | about 2 | |
 
-Every run is under the 8-minute cap. The previous final run (commit
-9d95f32) took 121.6 CPU-minutes. Three changes brought it under the plan:
+Every run is under the 8-minute cap. The run on commit 95f3ae6, whose
+decks differ only in where the cell guesses are written, took 90.3
+CPU-minutes and gave the same figures; the one before these changes
+(commit 9d95f32) took 121.6. Three changes brought it under the plan:
 starting guesses for the operating points of the stability, rin, headroom
 and trim benches, which had each spent 200 to 500 Newton iterations in
 gmin stepping; trim extremes that start a new transient without reading
