@@ -3,7 +3,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES   := bitcell rowload precharge write_driver colmux dummy_pair cdu trim_dac sa_latch
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := benches/access.sp benches/checkerboard.sp benches/current.sp benches/solid_read.sp
+BENCHES  := benches/access.sp benches/checkerboard.sp benches/current.sp benches/solid_read.sp \
+	benches/model_read.sp
 
 .PHONY: all netlists generated test test-tcl headroom trim-precise crossings solid-read signoff read plots clean
 all: netlists logic generated layout

@@ -1,5 +1,5 @@
-# Types out the whole-circuit benches: benches/access.sp, checkerboard.sp, current.sp
-# and solid_read.sp
+# Types out the whole-circuit benches: benches/access.sp, checkerboard.sp, current.sp,
+# solid_read.sp and model_read.sp
 # Usage: tclsh scripts/gen_benches.tcl
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -357,3 +357,16 @@ run
 [join $averages "\n"]
 .endc
 .end"] "\n"]
+
+# model_read: the transistor read of the model bench, column 0 read as 0, 1,
+# 0 and 1, each after a read of the other value except the first; the model
+# bench includes the kit header and its netlist ahead of this deck
+set cycles {}
+foreach expect {0 1 0 1} {
+    lappend cycles [dict create op read row [expr {$expect ? 0 : 1}] col 0 expect $expect]
+}
+set model_probes [list "let sel_n0 = v(xtop.sel_n0)" "let zrst = v(xtop.zrst)" "let saei = v(xtop.saei)" \
+    "let z = v(xtop.xcg.xcore.z)" "let zb = v(xtop.xcg.xcore.zb)"]
+set model_waveforms [string map [list "wrdata model_read.txt" "[join $model_probes "\n"]\nwrdata model_read.txt"] [waveforms model_read.txt]]
+append model_waveforms " sel_n0 zrst saei z zb"
+write_read_deck model_read $cycles $read_levels $model_waveforms

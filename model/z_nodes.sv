@@ -1,0 +1,34 @@
+// Z and ZB: integrated while ZRST is low, held at VZREF while it is high
+`timescale 1ns/1fs
+module z_nodes #(
+    parameter real CAPACITANCE = 30e-15,  // each of Z and ZB, F
+    parameter real REFERENCE   = 0.66,    // VZREF, V
+    parameter real OFFSET      = 0.0,     // systematic current into Z at DAC mid-scale, A
+    parameter real TIME_STEP   = 0.002    // ns
+) (
+    input  logic ZRST,
+    input  real  cdu_current,
+    input  real  dac_current,
+    output real  z,
+    output real  zb
+);
+
+    real current;
+
+    initial begin
+        z  = REFERENCE;
+        zb = REFERENCE;
+    end
+
+    always #(TIME_STEP) begin
+        current = cdu_current + dac_current + OFFSET;
+        if (ZRST) begin
+            z  = REFERENCE;
+            zb = REFERENCE;
+        end else begin
+            z  += current * TIME_STEP * 1e-9 / CAPACITANCE;
+            zb -= current * TIME_STEP * 1e-9 / CAPACITANCE;
+        end
+    end
+
+endmodule
