@@ -329,6 +329,42 @@ proc net_node {net} {
     }
 }
 
+# An assign of a whole bus to another of the same width, as Yosys writes for
+# a register that also drives an output bus, joins them bit by bit.
+proc assign_bits {left right} {
+    global module
+    set buses {}
+    foreach net [list $left $right] {
+        lassign $net kind value
+        if {$kind eq "name" && [dict exists $module widths $value]} {
+            lappend buses $value
+        }
+    }
+    if {[llength $buses] == 0} {
+        return [list [list $left $right]]
+    }
+    set line [lindex $left 2]
+    if {[llength $buses] == 1} {
+        fail "line $line: assign joins bus '[lindex $buses 0]' to one bit"
+    }
+    set ranges {}
+    foreach bus $buses {
+        lassign [dict get $module widths $bus] msb lsb
+        lappend ranges [list [expr {min($msb, $lsb)}] [expr {abs($msb - $lsb) + 1}]]
+    }
+    lassign $ranges first second
+    if {[lindex $first 1] != [lindex $second 1]} {
+        fail "line $line: assign joins '[lindex $buses 0]' and '[lindex $buses 1]' of unequal widths"
+    }
+    set pairs {}
+    for {set i 0} {$i < [lindex $first 1]} {incr i} {
+        lappend pairs [list \
+            [list bit [list [lindex $buses 0] [expr {[lindex $first 0] + $i}]] $line] \
+            [list bit [list [lindex $buses 1] [expr {[lindex $second 0] + $i}]] $line]]
+    }
+    return $pairs
+}
+
 # port bits as pairs of SPICE name and Verilog name
 proc port_bits {name} {
     global module
@@ -388,7 +424,7 @@ proc resolve {node} {
     }
     return $node
 }
-foreach pair [dict get $module assigns] {
+foreach pair [concat {*}[lmap pair [dict get $module assigns] {assign_bits {*}$pair}]] {
     lassign $pair left right
     set a [resolve [net_key $left]]
     set b [resolve [net_key $right]]
