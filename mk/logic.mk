@@ -21,9 +21,11 @@ logic_yosys = read_liberty -lib $(LOGIC_LIB); \
 	stat -liberty $(LOGIC_LIB); \
 	write_verilog -noattr -noexpr build/logic/$(1).v
 
-# trim_ctrl: kit reset flops only, no latch and nothing left unmapped
+# trim_ctrl: kit reset flops only, each reset by RST_N, no latch and nothing
+# left unmapped
 TRIM_CTRL_CHECKS := select -assert-min 1 t:sg13g2_dfrbp*; \
 	select -assert-none t:sg13g2_*df* t:sg13g2_dfrbp* %d; \
+	select -assert-none t:sg13g2_dfrbp* w:RST_N %co1:+[RESET_B] %d; \
 	select -assert-none t:sg13g2_dl* t:$$_*;
 
 .PHONY: logic test-logic
