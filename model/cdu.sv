@@ -5,21 +5,21 @@
 // constant of its input (mux and input resistance against the bitline). The copy devices and
 // the NMOS mirror pass the difference of the two input currents to Z with
 // gain GAIN, each stage with a lag of MIRROR_TAU. A current drawn from BLB
-// raises Z.
+// raises Z. The dummy pair draws equal currents, so a test read adds no
+// difference here.
 `timescale 1ns/1fs
 module cdu #(
     parameter real GAIN       = 1.0,   // differential current at Z per input current
     parameter real INPUT_DELAY = 0.2,  // mux opening to the start of the restore, ns
     parameter real INPUT_TAU  = 0.08,  // bitline restore time constant, ns
     parameter real MIRROR_TAU = 0.50,  // lag of the copy and of the mirror, ns
-    parameter real TIME_STEP  = 0.002  // ns
+    parameter real TIME_STEP  = 0.005  // ns
 ) (
     input  real        bl_current [4],
     input  real        blb_current [4],
     input  logic [3:0] SEL_N,
     input  logic       TSEL_N,
     input  logic       PRE_N,
-    input  real        offset,         // input-referred offset of the part, A
     output real        current         // into Z, and the opposite into ZB
 );
 
@@ -27,7 +27,6 @@ module cdu #(
     real bl_charge [4];
     real blb_charge [4];
     real input_current, restored, copy, opened;
-    logic open;
 
     initial begin
         current = 0.0;
@@ -42,18 +41,24 @@ module cdu #(
     always @(negedge SEL_N[0] or negedge SEL_N[1] or negedge SEL_N[2] or negedge SEL_N[3] or negedge TSEL_N)
         opened = $realtime;
 
-    always #(TIME_STEP) begin
-        input_current = 0.0;
-        open = !TSEL_N;
-        for (int column = 0; column < 4; column++) begin
-            bl_charge[column]  += bl_current[column] * TIME_STEP;
-            blb_charge[column] += blb_current[column] * TIME_STEP;
-            if (!PRE_N) begin
+    // Precharge restores the bitlines and the mux is off, so the copies
+    // settle back to their bias; the steps resume when precharge ends.
+    always begin
+        if (!PRE_N) begin
+            copy = 0.0;
+            current = 0.0;
+            for (int column = 0; column < 4; column++) begin
                 bl_charge[column]  = 0.0;
                 blb_charge[column] = 0.0;
             end
+            @(posedge PRE_N);
+        end
+        #(TIME_STEP);
+        input_current = 0.0;
+        for (int column = 0; column < 4; column++) begin
+            bl_charge[column]  += bl_current[column] * TIME_STEP;
+            blb_charge[column] += blb_current[column] * TIME_STEP;
             if (!SEL_N[column] && $realtime >= opened + INPUT_DELAY) begin
-                open = 1'b1;
                 restored = bl_charge[column] * TIME_STEP / INPUT_TAU;
                 bl_charge[column] -= restored;
                 input_current -= restored / TIME_STEP;
@@ -62,10 +67,6 @@ module cdu #(
                 input_current += restored / TIME_STEP;
             end
         end
-
-        // the dummy pair draws equal currents, so test mode adds no difference
-        if (open && $realtime >= opened + INPUT_DELAY)
-            input_current += offset;
 
         copy += (GAIN * input_current - copy) * TIME_STEP / MIRROR_TAU;
         current += (copy - current) * TIME_STEP / MIRROR_TAU;

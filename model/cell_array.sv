@@ -16,15 +16,25 @@ module cell_array #(
         for (int row = 0; row < 16; row++)
             stored[row] = 4'h0;
 
-    // writes take the addressed cells while WL and WSEL are both high
-    always @(WL or WSEL or DINQ)
+    // A write takes DINQ where WL and WSEL start to overlap. DINQ holds
+    // through the high phase, and a change in the last tens of ps of the
+    // overlap is too short to flip a cell.
+    logic [3:0] writing [16];
+
+    initial
         for (int row = 0; row < 16; row++)
-            for (int column = 0; column < 4; column++)
-                if (WL[row] && WSEL[column])
+            writing[row] = 4'h0;
+
+    always @(WL or WSEL)
+        for (int row = 0; row < 16; row++)
+            for (int column = 0; column < 4; column++) begin
+                if (WL[row] && WSEL[column] && !writing[row][column])
                     stored[row][column] = DINQ;
+                writing[row][column] = WL[row] && WSEL[column];
+            end
 
     // A cell holding 0 draws its current from BL, one holding 1 from BLB.
-    always @(WL or WSEL or DINQ) begin
+    always @(WL or WSEL) begin
         for (int column = 0; column < 4; column++) begin
             bl_current[column]  = 0.0;
             blb_current[column] = 0.0;

@@ -2,7 +2,8 @@
 
 namespace eval logic {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable bench_sources {benches/logic/logic_tb.sv benches/logic/column_stand_in.sv rtl/colctl.sv}
+    variable bench_sources {benches/logic/logic_tb.sv model/cell_array.sv model/cdu.sv model/colctl_timing.sv
+        model/column.sv model/sa_latch.sv model/trim_dac.sv model/z_nodes.sv rtl/colctl.sv}
     variable reset_sources {benches/logic/reset_tb.sv}
     variable designs {rtl rtl/trim_ctrl.sv gates build/logic/trim_ctrl.v}
 }

@@ -24,7 +24,8 @@ namespace eval model {
     # grids of the CDU fit; a fit at a grid's edge fails
     variable delay_grid {0 25e-12 50e-12 75e-12 100e-12 125e-12 150e-12 175e-12 200e-12 225e-12
         250e-12 275e-12 300e-12 350e-12 400e-12 500e-12}
-    variable input_grid {10e-12 25e-12 50e-12 75e-12 100e-12 150e-12 200e-12 250e-12 300e-12 400e-12 600e-12}
+    variable input_grid {10e-12 25e-12 50e-12 75e-12 100e-12 150e-12 200e-12 250e-12 300e-12 400e-12 500e-12
+        600e-12 800e-12 1e-9 1.5e-9 2e-9 3e-9}
     variable mirror_grid {50e-12 100e-12 150e-12 200e-12 250e-12 300e-12 350e-12 400e-12 450e-12 500e-12
         600e-12 700e-12 800e-12 1e-9 1.5e-9}
 }

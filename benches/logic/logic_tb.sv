@@ -2,7 +2,9 @@
 `timescale 1ns/1ps
 module logic_tb;
 
-    localparam real STEP = 0.42e-6;
+    // The model's DAC step at Z; HALF takes exactly half of it here, and the
+    // systematic offsets are zero, so the flip point of every search is known.
+    localparam real STEP = 0.147e-6;
 
     logic       CLK = 1'b0;
     logic       RST_N = 1'b0;
@@ -18,9 +20,15 @@ module logic_tb;
     logic [3:0] TRIM, FUSE;
     logic       PRE_N, TSEL_N, DWL, ZRST, SAEI, DINQ;
     logic [3:0] SEL_N, WSEL;
+    logic [15:0] WL;
 
-    column u_column (
-        .CLK(CLK), .COL(COL), .WE(WE), .TM(TM), .DIN(DIN), .SAE(SAE),
+    // Accesses go to row 0, whose word line follows CLK. It stays low around
+    // the searches, so no read of a cell leaves its copy currents behind.
+    logic word_enable = 1'b0;
+    assign #0.1 WL = {15'b0, CLK & word_enable};
+
+    column #(.DAC_STEP(STEP), .HALF_STEP(STEP / 2), .Z_OFFSET(0.0), .LATCH_OFFSET(0.0)) u_column (
+        .CLK(CLK), .WL(WL), .COL(COL), .WE(WE), .TM(TM), .DIN(DIN), .SAE(SAE),
         .TRIM(TRIM), .HALF(HALF), .offset(offset), .DOUT(DOUT)
     );
 
@@ -35,12 +43,12 @@ module logic_tb;
         .ZRST(ZRST), .SAEI(SAEI), .DINQ(DINQ)
     );
 
-    // 250 MHz, strobe 1.5 ns after the rising edge
+    // 250 MHz, strobe 1.2 ns after the rising edge, as the read benches
     always #2 CLK = ~CLK;
 
     always @(posedge CLK) begin
-        #1.5 SAE = 1'b1;
-        #1.0 SAE = 1'b0;
+        #1.2 SAE = 1'b1;
+        #0.8 SAE = 1'b0;
     end
 
     int failures = 0;
@@ -153,9 +161,11 @@ module logic_tb;
         next_cycle();
         expect_idle("after reset");
 
-        // flip point across the range, 0.05 DAC steps apart
-        for (int i = 0; i <= 320; i++) begin
-            search(-0.5 + i / 20.0, 0.1, "sweep");
+        // Flip point across the range, 0.05 DAC steps apart. The points keep
+        // 0.025 steps from the decision levels, where Z - ZB at the strobe is
+        // about 0.06 mV and the latch still decides before CLK falls.
+        for (int i = 0; i < 320; i++) begin
+            search(-0.475 + i / 20.0, 0.1, "sweep");
             searches++;
         end
 
@@ -212,6 +222,7 @@ module logic_tb;
         end
 
         // column control: writes, reads, test reads and a write in test mode
+        word_enable = 1'b1;
         for (int column = 0; column < 4; column++)
             access(1'b1, 1'b0, column, column % 2);
         for (int column = 0; column < 4; column++)
