@@ -56,6 +56,7 @@ headroom: all
 test-tcl: test-logic test-layout
 	tclsh tests/measure.test
 	tclsh tests/trim.test
+	tclsh tests/flow.test
 
 signoff: all
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
