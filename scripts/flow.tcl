@@ -117,6 +117,12 @@ proc flow::settings {run} {
     set hooks [file join $root flow]
     set cluster 8
     set distance 100
+
+    # The core is fixed because the platform's TopMetal1 stripes need more
+    # than 40 um. Inputs get no buffer, which DOUT can't spare. TritonCTS
+    # crashes on PRE_N, a clock net into gates and a port at once, so the
+    # tree is built on CLK alone, and repair after a tree with non-default
+    # rules stops with ODB-0445.
     return [dict create \
         DESIGN_NAME $top \
         DESIGN_NICKNAME logic \
