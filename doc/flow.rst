@@ -108,15 +108,15 @@ Results
 -------
 
 Figures after detailed routing, with parasitics from OpenRCX, from
-`signoff sim signoff/tinyreadpath.toml flow --corner tt --out /tmp/flow/sim -j 1`
-on commit 4964cf8 (the routed netlist of the flow, not the transistor
-netlist of mk/logic.mk):
+`signoff sim signoff/tinyreadpath.toml flow --corner tt` on the working
+tree of commit 0d97051 with DOUT one gate from trim_ctrl's code flops (the
+routed netlist of the flow, not the transistor netlist of mk/logic.mk):
 
 ======== ============= ============
 Corner   Setup slack   Hold slack
 ======== ============= ============
-slow     -0.2443 ns    0.0831 ns
-fast     -0.0315 ns    0.0687 ns
+slow     +0.0302 ns    0.0880 ns
+fast     +0.1194 ns    0.0701 ns
 ======== ============= ============
 
 Detailed routing ends with 0 violations. The design has 149 cells besides
@@ -124,6 +124,7 @@ Detailed routing ends with 0 violations. The design has 149 cells besides
 (50.4 user, 11.0 system) in 58 s, one thread; global and detailed routing
 take 25 s of that.
 
-The setup miss is on the paths from DOUT into trim_ctrl's code flops and is
-recorded in doc/failures/flow_dout_setup.rst. Every other path meets its
-constraint at both corners, and hold is met everywhere.
+The worst setup path still runs from DOUT into trim_ctrl's code flops. It
+missed by 0.24 ns until DOUT reached the flops through one gate
+(doc/failures/flow_dout_setup.rst). The run above took 66 CPU seconds in
+62 s.
