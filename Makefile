@@ -6,7 +6,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := benches/access.sp benches/checkerboard.sp benches/current.sp benches/solid_read.sp \
 	benches/model_read.sp
 
-.PHONY: all netlists generated test test-tcl headroom trim-precise crossings solid-read signoff read plots clean
+.PHONY: all netlists generated test test-tcl headroom trim-precise crossings solid-read signoff read plots model-records clean
 all: netlists logic generated layout
 
 include mk/logic.mk
@@ -57,6 +57,7 @@ headroom: all
 test-tcl: test-logic test-layout
 	tclsh tests/measure.test
 	tclsh tests/trim.test
+	tclsh tests/model.test
 	tclsh tests/flow.test
 
 signoff: all
@@ -87,6 +88,14 @@ solid-read: all
 		signoff sim sweeps/sweeps.toml solid_read --corner $$corner \
 			--out build/sweeps/solid_$$corner -j 2 2>&1 | tee build/sweeps/solid_$$corner.log; \
 	done
+
+# Records of the column model outside CI (doc/model.rst): trim code against
+# offset and access time against cell current, with the parameters of a model
+# bench run at tt
+model-records: all
+	@rm -rf build/model_records; mkdir -p build/model_records
+	-signoff sim signoff/tinyreadpath.toml model --corner tt --out build/model_records/sim -j 1
+	tclsh scripts/model_records.tcl build/model_records/sim/spec/model/tt build/model_records
 
 # a read at the typical corner
 # (signoff sim exits 1 when a row such as precharge_error is missed; the
