@@ -671,3 +671,23 @@ proc model::compare {model_reads transistor_reads} {
     }
     return [list $lines $error $worst]
 }
+
+# Parameter lines of a model bench's log, as a dict of the model's names
+proc model::parameters_of_log {log} {
+    set result [dict create]
+    foreach line [split $log "\n"] {
+        if {[lindex $line 0] ne "parameter"} {
+            continue
+        }
+        if {[llength $line] != 3 || ![measure::is_number [lindex $line 2]]} {
+            error "model: garbled parameter line '$line'"
+        }
+        dict set result [lindex $line 1] [lindex $line 2]
+    }
+    foreach name {READ_CURRENT GAIN DAC_STEP LATCH_TAU} {
+        if {![dict exists $result $name]} {
+            error "model: no parameter $name in the model bench's log"
+        }
+    }
+    return $result
+}

@@ -2,27 +2,9 @@
 # access time against cell current, with the parameters of a model bench run
 # Usage: tclsh scripts/model_records.tcl MODEL_RUN_FOLDER OUTPUT_FOLDER
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [info script]] model.tcl]
 
-# parameter lines of the model bench's command log, as a dict
-proc parameters {log} {
-    set result [dict create]
-    foreach line [split $log "\n"] {
-        if {[lindex $line 0] ne "parameter"} {
-            continue
-        }
-        if {[llength $line] != 3 || ![string is double -strict [lindex $line 2]]} {
-            error "garbled parameter line '$line'"
-        }
-        dict set result [lindex $line 1] [lindex $line 2]
-    }
-    foreach name {READ_CURRENT GAIN DAC_STEP LATCH_TAU} {
-        if {![dict exists $result $name]} {
-            error "no parameter $name in the model bench's log"
-        }
-    }
-    return $result
-}
+set root [file dirname [file dirname [file normalize [info script]]]]
 
 proc header {folder parameters timing} {
     file mkdir $folder
@@ -51,7 +33,7 @@ if {[catch {
     set channel [open [file join $run command.log]]
     set log [read $channel]
     close $channel
-    set all [parameters $log]
+    set all [model::parameters_of_log $log]
     # the timing of the model bench's read, from its own header
     set channel [open [file join $run parameters.svh]]
     set timing {}

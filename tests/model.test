@@ -141,4 +141,16 @@ test compare-value {a read with the other value fails} -body {
     model::compare [dict create 1 {0 1.5}] {{8e-9 1 1.5e-9}}
 } -returnCodes error -result {model: read 1 gave DOUT 0 in the model, 1 expected}
 
+test parameters-of-log {parameters of a model bench log} -body {
+    model::parameters_of_log "parameter READ_CURRENT 2.2e-05\nparameter GAIN 0.438\nfit error 1.6 mV\nparameter DAC_STEP 1.47e-07\nparameter LATCH_TAU 0.039"
+} -result {READ_CURRENT 2.2e-05 GAIN 0.438 DAC_STEP 1.47e-07 LATCH_TAU 0.039}
+
+test parameters-of-log-missing {a log without the gain fails} -body {
+    model::parameters_of_log "parameter READ_CURRENT 2.2e-05\nparameter DAC_STEP 1.47e-07\nparameter LATCH_TAU 0.039"
+} -returnCodes error -result {model: no parameter GAIN in the model bench's log}
+
+test parameters-of-log-garbled {a garbled parameter fails} -body {
+    model::parameters_of_log "parameter GAIN high"
+} -returnCodes error -result {model: garbled parameter line 'parameter GAIN high'}
+
 cleanupTests
