@@ -5,7 +5,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := benches/access.sp benches/checkerboard.sp benches/current.sp benches/solid_read.sp
 
-.PHONY: all netlists generated test test-tcl headroom trim-precise crossings solid-read signoff read plots clean
+.PHONY: all netlists generated test test-tcl headroom trim-precise crossings solid-read signoff read plots clean setup-hold
 all: netlists logic generated layout
 
 include mk/logic.mk
@@ -56,6 +56,7 @@ headroom: all
 test-tcl: test-logic test-layout
 	tclsh tests/measure.test
 	tclsh tests/trim.test
+	tclsh tests/setup_hold.test
 
 signoff: all
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
@@ -101,3 +102,18 @@ plots:
 
 clean:
 	rm -rf build
+
+# Setup and hold of colctl's inputs on its transistors, outside CI (about 5
+# CPU-minutes a corner); the tables and CPU times go into doc/setup_hold.rst,
+# failed runs included, and a failed run then fails the target
+SETUP_HOLD_CORNERS := ss_cold ff_hot tt
+setup-hold: all
+	@rm -rf build/setup_hold; mkdir -p build/setup_hold
+	@for corner in $(SETUP_HOLD_CORNERS); do \
+		echo "setup-hold: $$corner"; \
+		bash -c 'TIMEFORMAT="cpu %U user %S system %R wall"; \
+			time signoff sim signoff/tinyreadpath.toml setup_hold --corner $$0 --out build/setup_hold/$$0 -j 1; \
+			echo "exit $$?"' $$corner > build/setup_hold/$$corner.log 2>&1; \
+		tail -n 3 build/setup_hold/$$corner.log; \
+	done
+	tclsh scripts/setup_hold_record.tcl build/setup_hold doc/setup_hold.rst $(SETUP_HOLD_CORNERS)
