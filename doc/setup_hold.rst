@@ -58,10 +58,11 @@ from a 50 ps source ramp, as in the read benches.
 Each output carries the gate charge that it moves on the column group and
 50 um of Metal2 route at 0.2 fF/um (10 fF, scaled by the corner's wiring).
 The gate charge was measured once by benches/colctl_loads.sp (`signoff sim
-signoff/tinyreadpath.toml colctl_loads --corner tt`, drawn leaves
-extracted, the others schematic), which switches each control net of the
-real column group alone from an ideal source and integrates the source's
-current over each edge. The larger edge, rounded up, is the load:
+signoff/tinyreadpath.toml colctl_loads --corner tt` on commit 14557d2,
+drawn leaves extracted, the others schematic, 1.0 CPU-minute), which
+switches each control net of the real column group alone from an ideal
+source and integrates the source's current over each edge. The larger
+edge, rounded up, is the load:
 
 ======== =========== ===================================================
 Net      Gate (fF)   Driven in the column group
@@ -102,18 +103,111 @@ The cycles, with the other inputs low:
 One ngspice session runs a corner: ten references, then each bisection as
 a repeat loop in the control script, with `alter` on the source pulses and
 a new `tran` for each trial, 192 transients in all. ngspice runs at the
-project's reltol 1e-4 (gear) with a 10 ps step cap. scripts/setup_hold.tcl
+project's reltol 1e-4 (gear) with a 10 ps step cap. A hand-run sweep of the
+COL0 read setup trial at ss_cold with a 2 ps cap moved the pushed-out
+SEL_N1 delay by less than 4 ps. scripts/setup_hold.tcl
 writes the deck and reads the log; it judges every trial again from the
 printed figures, stops on a missing or garbled figure and on a verdict that
 differs from ngspice's, and replays each bisection (tests/setup_hold.test).
 
 `make setup-hold` runs ss_cold (ss, 1.08 V, 0 C), ff_hot (ff, 1.32 V,
 100 C) and tt, each under `time`, and writes the section below with
-scripts/setup_hold_record.tcl, failed runs included.
+scripts/setup_hold_record.tcl, failed runs included. On commit 14557d2 the
+whole target took 14.9 CPU-minutes (bash's `time`, user and system), each
+corner under 5.5 minutes.
 
 Results
 -------
 
 .. setup-hold results begin
 
+Run: ``make setup-hold`` on commit 14557d2, one
+``signoff sim signoff/tinyreadpath.toml setup_hold --corner CORNER -j 1``
+a corner. Transistor netlist of the synthesised colctl, schematic level
+(build/logic/colctl.spice with the kit's standard-cell SPICE).
+
+Worst of both edges and every cycle, in ps:
+
+======== ============== ============= ========= ============= ============ ========
+Pin      Setup, ss_cold Setup, ff_hot Setup, tt Hold, ss_cold Hold, ff_hot Hold, tt
+======== ============== ============= ========= ============= ============ ========
+COL[1:0] 501            235           317       -36           -29          -31
+WE       386            177           240       -36           -30          -31
+TM       490            215           311       -36           -30          -31
+DIN      126            63            86        -40           -29          -31
+======== ============== ============= ========= ============= ============ ========
+
+Corner ss_cold
+--------------
+
+===== ======================= ============= ============= ============ ============
+Input Cycle                   Setup, 0 to 1 Setup, 1 to 0 Hold, 0 to 1 Hold, 1 to 0
+===== ======================= ============= ============= ============ ============
+COL0  read, column 0 or 1     501           402           -36          -112
+COL1  read, column 0 or 2     496           417           -36          -112
+COL0  write, column 0 or 1    440           241           -40          -111
+COL1  write, column 0 or 2    435           256           -40          -111
+WE    read or write, column 0 371           386           -36          -111
+TM    read or test            490           287           -36          -108
+DIN   write, column 0         61            126           -40          -111
+===== ======================= ============= ============= ============ ============
+
+Figures in ps, pin to pin. The run took 4.8 CPU-minutes.
+
+Corner ff_hot
+-------------
+
+===== ======================= ============= ============= ============ ============
+Input Cycle                   Setup, 0 to 1 Setup, 1 to 0 Hold, 0 to 1 Hold, 1 to 0
+===== ======================= ============= ============= ============ ============
+COL0  read, column 0 or 1     235           183           -30          -53
+COL1  read, column 0 or 2     235           183           -30          -53
+COL0  write, column 0 or 1    204           113           -29          -58
+COL1  write, column 0 or 2    199           118           -29          -58
+WE    read or write, column 0 170           177           -30          -58
+TM    read or test            215           134           -30          -53
+DIN   write, column 0         39            63            -29          -58
+===== ======================= ============= ============= ============ ============
+
+Figures in ps, pin to pin. The run took 4.6 CPU-minutes.
+
+Corner tt
+---------
+
+===== ======================= ============= ============= ============ ============
+Input Cycle                   Setup, 0 to 1 Setup, 1 to 0 Hold, 0 to 1 Hold, 1 to 0
+===== ======================= ============= ============= ============ ============
+COL0  read, column 0 or 1     317           251           -31          -71
+COL1  read, column 0 or 2     317           256           -31          -71
+COL0  write, column 0 or 1    281           151           -31          -71
+COL1  write, column 0 or 2    276           161           -31          -71
+WE    read or write, column 0 232           240           -31          -71
+TM    read or test            311           177           -31          -72
+DIN   write, column 0         45            86            -31          -71
+===== ======================= ============= ============= ============ ============
+
+Figures in ps, pin to pin. The run took 5.5 CPU-minutes.
+
 .. setup-hold results end
+
+Reading the results
+-------------------
+
+Every setup time is set by the delay rule, not by the latch. In the
+ss_cold run, COL0 changing 501 ps before CLK makes SEL_N1 fall 534 ps
+after CLK, so the path from the COL0 pin through the open latch and the
+decode to SEL_N1 takes about 1.03 ns, against 488 ps from CLK with the
+input settled. The same sum is 0.65 ns at tt (300 ps from CLK) and 0.46 ns
+at ff_hot (210 ps). TM rising is held to the DWL delay, 289 ps from CLK at
+ss_cold against 495 ps for TSEL_N, so its enable must arrive sooner.
+
+The hold times are set by the latch, and they are equal within 5 ps for
+every input, since every input has the same latch and driver. They are
+negative at every corner: an input may change up to 29 ps before CLK rises
+(rising edges, ff_hot) and the cycle still acts on the old value. The read
+benches change the inputs 0.3 ns after CLK rises, so they meet the hold
+times with margin and leave 3.7 ns of the 4 ns cycle against setup times
+of at most 0.5 ns.
+
+The setup and hold of a pin together span at most 465 ps (COL0 rising at
+ss_cold), the time for which an input must be steady.

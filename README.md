@@ -169,7 +169,9 @@ at tt and 0 C that `make read` leaves in build/, and
 `make crossings` runs the short benches at the crossings of the ranges,
 `make solid-read` reads 0 after 100 reads of 1, and `make trim-precise`
 runs the 40 trim samples at reltol 1e-4; their results are in
-doc/sweeps.rst.
+doc/sweeps.rst. `make setup-hold` finds the setup and hold times of
+colctl's inputs on its transistors at ss_cold, ff_hot and tt, and records
+them in doc/setup_hold.rst.
 
 Layout of the repository
 ------------------------
@@ -258,5 +260,7 @@ Each of these is open, and the run that showed it is named.
   device, which more than doubles the time of every bench that holds it.
 - The trim controller, the model, the logic bench and the flow are not
   built; TRIM and HALF are top-level inputs.
-- Setup and hold times of COL, WE, TM and DIN to rising CLK are not
-  characterised.
+- The setup and hold times of colctl's inputs are characterised on the
+  schematic-level transistors only, outside CI (make setup-hold, on commit
+  14557d2): setup at most 501 ps and hold at most -29 ps over ss_cold,
+  ff_hot and tt (doc/setup_hold.rst).
