@@ -58,6 +58,7 @@ test-tcl: test-logic test-layout
 	tclsh tests/measure.test
 	tclsh tests/trim.test
 	tclsh tests/flow.test
+	tclsh tests/plots.test
 
 signoff: all
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
@@ -90,16 +91,57 @@ solid-read: all
 
 # a read at the typical corner
 # (signoff sim exits 1 when a row such as precharge_error is missed; the
-# waveforms are still what make plots needs)
+# waveforms are still there for make plot-read READ_RUN=$(READ_SIM))
+READ_SIM := build/signoff/tinyreadpath.sim.access/spec/access/tt_temp_0
 read: all
 	-signoff sim signoff/tinyreadpath.toml access --corner tt
-	@test -s $(READ_RUN)/access.txt || { echo "the access run left no waveforms in $(READ_RUN)"; exit 1; }
+	@test -s $(READ_SIM)/access.txt || { echo "the access run left no waveforms in $(READ_SIM)"; exit 1; }
 
-# the datasheet's read plot, from the run that make read leaves
-READ_RUN := build/signoff/tinyreadpath.sim.access/spec/access/tt_temp_0
-plots:
-	@test -s $(READ_RUN)/access.txt || { echo "no access run in $(READ_RUN): run make read first"; exit 1; }
-	gnuplot -e "data='$(READ_RUN)/access.txt'; out='doc/plots/read_tt.png'" doc/plots/read.gp
+# Datasheet plots, from the run folders that signoff run leaves (make test).
+# Each folder can be given on its own, for runs of signoff sim --out DIR:
+#   make plot-rin RIN_RUN=DIR/spec/rin/tt PLOT_RUN='signoff sim ... --out DIR, commit X'
+# PLOT_RUN names the run in every title. Its commit is the checkout's when
+# the plots are drawn, so draw them in the checkout that ran the benches.
+RUNS           := build/signoff/tinyreadpath/spec
+READ_RUN       := $(RUNS)/access/tt_temp_0
+RIN_RUN        := $(RUNS)/rin/tt
+LOOP_RUN       := $(RUNS)/stability/tt
+TRIM_RUNS      := $(RUNS)/trim
+TRIM_SAMPLES   := 40
+ACCESS_RUNS    := $(RUNS)/access
+ACCESS_CORNERS := $(CORNERS)
+ACCESS_TEMPS   := 0 100
+PLOT_RUN        = signoff run signoff/tinyreadpath.toml, commit $(shell git describe --always --dirty)
+PLOT_DIR       := build/plots
+
+# gnuplot SCRIPT PNG SETTINGS draws into $(PLOT_DIR) first, so a failed
+# plot leaves the committed PNG as it was
+plot = gnuplot -e "$(3); out='$(PLOT_DIR)/$(2)'; run='$(PLOT_RUN)'" doc/plots/$(1) && mv $(PLOT_DIR)/$(2) doc/plots/$(2)
+
+.PHONY: plot-read plot-rin plot-loop plot-offset plot-access
+plots: plot-read plot-rin plot-loop plot-offset plot-access
+
+plot-read:
+	@test -s $(READ_RUN)/access.txt || { echo "no access waveforms in $(READ_RUN)"; exit 1; }
+	@mkdir -p $(PLOT_DIR)
+	note=$$(tclsh scripts/plots.tcl netlist $(READ_RUN)) && \
+		$(call plot,read.gp,read_tt.png,data='$(READ_RUN)/access.txt'; note='$$note')
+
+plot-rin:
+	note=$$(tclsh scripts/plots.tcl rin $(RIN_RUN) $(PLOT_DIR)/rin_tt.txt) && \
+		$(call plot,rin.gp,rin_tt.png,data='$(PLOT_DIR)/rin_tt.txt'; note='$$note')
+
+plot-loop:
+	note=$$(tclsh scripts/plots.tcl loop $(LOOP_RUN) $(PLOT_DIR)/loop_tt.txt $(PLOT_DIR)/loop_tt_marks.txt) && \
+		$(call plot,loop.gp,rgc_loop_tt.png,data='$(PLOT_DIR)/loop_tt.txt'; marks='$(PLOT_DIR)/loop_tt_marks.txt'; note='$$note')
+
+plot-offset:
+	note=$$(tclsh scripts/plots.tcl offset $(TRIM_RUNS) $(TRIM_SAMPLES) $(PLOT_DIR)/offset_tt.txt) && \
+		$(call plot,offset.gp,offset_hist.png,data='$(PLOT_DIR)/offset_tt.txt'; note='$$note')
+
+plot-access:
+	note=$$(tclsh scripts/plots.tcl access $(ACCESS_RUNS) "$(ACCESS_CORNERS)" "$(ACCESS_TEMPS)" $(PLOT_DIR)/access_corners.txt) && \
+		$(call plot,access.gp,access_corners.png,data='$(PLOT_DIR)/access_corners.txt'; note='$$note')
 
 clean:
 	rm -rf build

@@ -2,6 +2,9 @@
 .include $ROOT/benches/cdu_fixture.spice
 .control
 set noaskquit
+* |Z| at P and N of each state go to rin_STATE.txt for the datasheet plot
+set wr_singlescale
+set wr_vecnames
 op
 let vddv = v(vdd)
 set vddval = "$&vddv"
@@ -24,7 +27,7 @@ echo input p read_wl0 max "$&zmax" at 1 kHz "$&zlow"
 if zmax > const.rinmax
   let const.rinmax = zmax
 end
-destroy
+set pplot = $curplot
 alter in ac = 1
 ac dec 10 1k 100meg
 alter in ac = 0
@@ -35,6 +38,10 @@ echo input n read_wl0 max "$&zmax" at 1 kHz "$&zlow"
 if zmax > const.rinmax
   let const.rinmax = zmax
 end
+let zp = {$pplot}.z
+let zn = z
+wrdata rin_read_wl0.txt zp zn
+destroy $pplot
 destroy
 
 * read_wl1
@@ -53,7 +60,7 @@ echo input p read_wl1 max "$&zmax" at 1 kHz "$&zlow"
 if zmax > const.rinmax
   let const.rinmax = zmax
 end
-destroy
+set pplot = $curplot
 alter in ac = 1
 ac dec 10 1k 100meg
 alter in ac = 0
@@ -64,6 +71,10 @@ echo input n read_wl1 max "$&zmax" at 1 kHz "$&zlow"
 if zmax > const.rinmax
   let const.rinmax = zmax
 end
+let zp = {$pplot}.z
+let zn = z
+wrdata rin_read_wl1.txt zp zn
+destroy $pplot
 destroy
 
 * test_dwl0
@@ -82,7 +93,7 @@ echo input p test_dwl0 max "$&zmax" at 1 kHz "$&zlow"
 if zmax > const.rinmax
   let const.rinmax = zmax
 end
-destroy
+set pplot = $curplot
 alter in ac = 1
 ac dec 10 1k 100meg
 alter in ac = 0
@@ -93,6 +104,10 @@ echo input n test_dwl0 max "$&zmax" at 1 kHz "$&zlow"
 if zmax > const.rinmax
   let const.rinmax = zmax
 end
+let zp = {$pplot}.z
+let zn = z
+wrdata rin_test_dwl0.txt zp zn
+destroy $pplot
 destroy
 
 * test_dwl1
@@ -111,7 +126,7 @@ echo input p test_dwl1 max "$&zmax" at 1 kHz "$&zlow"
 if zmax > const.rinmax
   let const.rinmax = zmax
 end
-destroy
+set pplot = $curplot
 alter in ac = 1
 ac dec 10 1k 100meg
 alter in ac = 0
@@ -122,6 +137,10 @@ echo input n test_dwl1 max "$&zmax" at 1 kHz "$&zlow"
 if zmax > const.rinmax
   let const.rinmax = zmax
 end
+let zp = {$pplot}.z
+let zn = z
+wrdata rin_test_dwl1.txt zp zn
+destroy $pplot
 destroy
 
 * muxoff
@@ -140,7 +159,7 @@ echo input p muxoff max "$&zmax" at 1 kHz "$&zlow"
 if zmax > const.rinmax
   let const.rinmax = zmax
 end
-destroy
+set pplot = $curplot
 alter in ac = 1
 ac dec 10 1k 100meg
 alter in ac = 0
@@ -151,6 +170,10 @@ echo input n muxoff max "$&zmax" at 1 kHz "$&zlow"
 if zmax > const.rinmax
   let const.rinmax = zmax
 end
+let zp = {$pplot}.z
+let zn = z
+wrdata rin_muxoff.txt zp zn
+destroy $pplot
 destroy
 
 setplot const

@@ -117,6 +117,9 @@ it_vzref 0 l_vzref dc 0 ac 0
 .option klu
 .control
 set noaskquit
+* the RGC loop gains of the read states go to loop_LOOP_STATE.txt for the datasheet plot
+set wr_singlescale
+set wr_vecnames
 op
 let vddv = v(vdd)
 set vddval = "$&vddv"
@@ -153,6 +156,7 @@ foreach loop rgc_p rgc_n
   let pm = vecmin(cr*(180 + phx) + (1 - cr)*999)
   let fc = vecmax(cr*frequency[1,n-1])
   echo loop $loop $state pm "$&pm" fc "$&fc"
+  wrdata loop_{$loop}_{$state}.txt mag ph
   if pm < const.pmrgc
     let const.pmrgc = pm
   end
@@ -217,6 +221,7 @@ foreach loop rgc_p rgc_n
   let pm = vecmin(cr*(180 + phx) + (1 - cr)*999)
   let fc = vecmax(cr*frequency[1,n-1])
   echo loop $loop $state pm "$&pm" fc "$&fc"
+  wrdata loop_{$loop}_{$state}.txt mag ph
   if pm < const.pmrgc
     let const.pmrgc = pm
   end

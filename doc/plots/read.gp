@@ -1,7 +1,7 @@
-# Read waveforms of the access bench: gnuplot -e "data='access.txt'; out='read_tt.png'" read.gp
+# Read waveforms of the access bench: gnuplot -e "data='access.txt'; out='read_tt.png'; note='...'; run='...'" read.gp
 set terminal pngcairo size 720,480 font ",9"
 set output out
-set multiplot layout 2,1 title "Reads of 0 and 1 at tt, 1.2 V, 0 C, drawn leaves extracted"
+set multiplot layout 2,1 title "Reads of 0 and 1 at tt, 1.2 V, 0 C\n".note."\n".run noenhanced
 set xrange [15:27]
 set grid
 set key outside right
