@@ -115,8 +115,8 @@ PLOT_RUN        = signoff run signoff/tinyreadpath.toml, commit $(shell git desc
 PLOT_DIR       := build/plots
 
 # gnuplot SCRIPT PNG SETTINGS draws into $(PLOT_DIR) first, so a failed
-# plot leaves the committed PNG as it was
-plot = gnuplot -e "$(3); out='$(PLOT_DIR)/$(2)'; run='$(PLOT_RUN)'" doc/plots/$(1) && mv $(PLOT_DIR)/$(2) doc/plots/$(2)
+# plot leaves the committed PNG as it was (gnuplot doubles a quote in '')
+plot = gnuplot -e "$(3); out='$(PLOT_DIR)/$(2)'; run='$(subst ','',$(PLOT_RUN))'" doc/plots/$(1) && mv $(PLOT_DIR)/$(2) doc/plots/$(2)
 
 .PHONY: plot-read plot-rin plot-loop plot-offset plot-access
 plots: plot-read plot-rin plot-loop plot-offset plot-access

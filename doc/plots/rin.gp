@@ -17,7 +17,7 @@ set key outside right top noenhanced
 set arrow from graph 0, first 1000 to graph 1, first 1000 nohead lc "red" lw 1.5
 set label "limit 1 kohm, DC to 100 MHz" at 2e3, 1300 tc "red"
 set arrow from 1e8, graph 0 to 1e8, graph 1 nohead dt 2 lc "black"
-set label "100 MHz, end of the sweep" at 1.15e8, 2 rotate by 90 left
+set label "100 MHz, end of the sweep" at 1.5e8, 2 rotate by 90 left
 
 # P solid, N dashed, one colour a state
 plot for [curve=2:table_columns:2] data using 1:curve with lines lc (curve / 2) lw 1.5 title columnheader(curve), \

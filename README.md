@@ -107,8 +107,9 @@ run on 95f3ae6), which reached
 
 The open rows and the parts not built yet are listed in signoff/pending,
 each with its reason. doc/plots/read_tt.png shows reads of 0 and 1 at tt
-and 0 C with the drawn leaves extracted (`make read`, commit a94666d's
-sizes), and doc/plots/sense_amp_layout.png the four drawn leaves.
+and 0 C, rin_tt.png the input impedance and rgc_loop_tt.png the RGC loop
+gain at tt, all with the drawn leaves extracted (signoff sim at tt on
+commit eeca1a8), and doc/plots/sense_amp_layout.png the four drawn leaves.
 
 Ports
 -----
