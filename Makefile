@@ -4,7 +4,7 @@ LEAVES   := bitcell rowload precharge write_driver colmux dummy_pair cdu trim_da
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := benches/access.sp benches/checkerboard.sp benches/current.sp benches/solid_read.sp \
-	benches/model_read.sp
+	benches/model_read.sp benches/selftrim.sp
 
 .PHONY: all netlists generated test test-tcl headroom trim-precise crossings solid-read signoff read plots clean
 all: netlists logic generated layout
@@ -57,6 +57,7 @@ headroom: all
 test-tcl: test-logic test-layout
 	tclsh tests/measure.test
 	tclsh tests/trim.test
+	tclsh tests/selftrim.test
 
 signoff: all
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }

@@ -53,15 +53,33 @@ settle 0.10 ns before the word line falls, short of the 0.2 ns target, and
 the first read of the bench, a 1 right after start-up, settles 1.991 ns
 after the word line rises, as the word line falls; it sets the access
 time of that corner. At mid-scale the systematic offset
-takes 5 mV of the 12 mV there; at the trimmed code the margin is larger,
-but the benches do not run at it yet, because the trim controller that
-would drive TRIM is not built.
+takes 5 mV of the 12 mV there.
 
 In the CI run on commit 95f3ae6, with the source-switched DAC, the reads
 of 0 at ss_cold and 100 C settle 1.888 to 1.928 ns after the word line
 rises, 0.07 to 0.11 ns before it falls, and every read and all 80
 checkerboard bits are correct at every corner. The first read of the bench
 no longer changes DOUT there, so it gives no access time.
+
+The read benches now run at the fused code 5 of the matched part, which
+trim_ctrl passes from FUSE_IN to the DAC. At ss_cold and 100 C the reads of
+0 settle 1.880 to 1.905 ns after the word line rises, 0.10 to 0.13 ns
+before it falls, with Z - ZB at the strobe between -10.7 and -21.7 mV, and
+the reads of 1 have +4.4 to +12.3 mV. The worst access there is 1.913 ns
+(a read of 1 after a write), against 1.928 ns at code 8. At 0 C the
+worst is 1.855 ns. Every DOUT still holds its value 1.5 ns after the word
+line falls.
+
+At code 8 the same corner misreads twice in the access deck of commit
+d1e2440. In the reads of 0 at 24 and 32 ns, each after a read of 0, Z - ZB
+is only -3.8 and -3.7 mV at the strobe, the latch resolves late, and DOUT
+rises to 1 0.50 and 0.36 ns after the word line falls. The access
+measurement samples DOUT at the word-line fall, so it counted both reads
+as correct.
+
+Runs for the two paragraphs above: `signoff sim signoff/tinyreadpath.toml
+access --corner ss_cold`, drawn leaves extracted, on commit d1e2440 (code
+8, 100 C) and on the working tree over it with trim_ctrl wired in (code 5).
 
 Runs: access at tt, ss_cold and sf_hot (0 and 100 C), extracted leaves,
 reltol 1e-3; checkerboard at ss_cold, extracted; the latch alone,

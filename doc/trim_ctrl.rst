@@ -196,3 +196,69 @@ Icarus prints 68 lines of ``sorry: ifnone with an edge-sensitive path is
 not supported`` for the kit's cell models. They come from the specify
 blocks, which Icarus skips without -gspecify, and the compile succeeds, so
 the gates run with zero delay.
+
+Top level
+---------
+
+spice/tinyreadpath.spice places trim_ctrl beside colctl. It samples DOUT
+from the latch and drives TRIM0-3 and HALF of the sense core, so RST_N,
+FUSE_IN0-3, FUSE0-3 and DONE are pins of the macro and TRIM and HALF are
+not. Its clock comes through one sg13g2_buf_1. With the eight flop clock
+inverters straight on CLK, the bench's kit buf_2 drove a slower edge and
+the column-0 mux opened 0.10 ns later at ss_cold and 100 C. Behind the
+buffer it opens 0.01 ns later than without trim_ctrl.
+
+The whole-circuit benches of scripts/gen_benches.tcl hold RST_N low for
+the first nanosecond, so the operating point starts trim_ctrl idle before
+the first read at 4 ns. They drive TM low and FUSE_IN with code 5, where
+the trim bench's search ends for the matched part. The model bench's read
+keeps code 8, as the model's own reads do.
+
+In read mode trim_ctrl draws 58.0 uA at tt in the current bench, with
+11.5 uA of it in the clock buffer, because the flops and their clock
+inverters switch every cycle while the controller is idle.
+
+The selftrim bench (benches/selftrim.sp) runs the search on the whole top
+level at tt. RST_N is pulsed at the start, TM is high, FUSE_IN holds 10
+(every bit unlike the expected 5), and five test reads use the read
+benches' strobe timing. scripts/post_selftrim.tcl prints DONE and the code
+on FUSE at the end, failing on a pin between 30 and 70 % of VDD, and counts
+the crossings of TRIM and HALF while CLK is high. The run gave the
+decisions below, then ``done = 1``, ``code = 5`` and
+``trim_changes_while_high = 0``, the same code as the trim bench's matched
+part.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Falling edge of CLK
+     - TRIM
+     - HALF
+     - DOUT
+   * - 6.14 ns
+     - 10
+     - 0
+     - high
+   * - 10.14 ns
+     - 8
+     - 1
+     - high
+   * - 14.14 ns
+     - 4
+     - 1
+     - low
+   * - 18.14 ns
+     - 6
+     - 1
+     - high
+   * - 22.14 ns
+     - 5
+     - 1
+     - low
+
+These figures come from ``signoff sim signoff/tinyreadpath.toml`` on the
+working tree over commit d1e2440, with the four drawn leaves extracted
+(capacitance only): access at ss_cold for the mux timing (against the deck
+of d1e2440), current and selftrim at tt. The 11.5 uA of the clock buffer
+comes from a deck of trim_ctrl and its buffer alone, clocked at 250 MHz in
+ngspice at tt.

@@ -1,5 +1,5 @@
 # Types out the whole-circuit benches: benches/access.sp, checkerboard.sp, current.sp,
-# solid_read.sp and model_read.sp
+# solid_read.sp, model_read.sp and selftrim.sp
 # Usage: tclsh scripts/gen_benches.tcl
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -9,6 +9,7 @@ set start 4e-9
 set edge 50e-12
 set sae_delay 1.2e-9
 set input_lag 0.3e-9
+set reset_end 1e-9
 
 # Six digits, since four merged the 50 ps edges after 100 ns into steps of
 # zero length
@@ -43,9 +44,9 @@ proc level {value} {
     }
 }
 
-# Cycles are dicts: op (read, write, idle), row, col, din, expect
+# Cycles are dicts: op (read, write, test, idle), row, col, din, expect
 proc stimulus {cycles} {
-    global period start input_lag sae_delay
+    global period start input_lag sae_delay reset_end
     set clk {{0 0}}
     set sae {{0 0}}
     set wordlines [dict create]
@@ -65,11 +66,12 @@ proc stimulus {cycles} {
         set expect [expr {[dict exists $cycle expect] ? [dict get $cycle expect] : 0}]
         set din [expr {[dict exists $cycle din] ? [dict get $cycle din] : 0}]
         set read [expr {$op eq "read" ? 1 : 0}]
+        set sense [expr {$op in {read test} ? 1 : 0}]
         dict lappend inputs col0 [list $change [expr {$col & 1}]]
         dict lappend inputs col1 [list $change [expr {($col >> 1) & 1}]]
         dict lappend inputs we [list $change [expr {$op eq "write" ? 1 : 0}]]
         dict lappend inputs din [list $change $din]
-        dict lappend inputs tm [list $change 0]
+        dict lappend inputs tm [list $change [expr {$op eq "test" ? 1 : 0}]]
         dict lappend inputs exp [list $change $expect]
         dict lappend inputs rd [list $change $read]
         # Rest-of-array storage nodes leak onto the bitline a read leaves
@@ -86,11 +88,11 @@ proc stimulus {cycles} {
         }
 
         lappend clk [list $rise 1] [list $fall 0]
-        if {$op ne "idle"} {
+        if {$op in {read write}} {
             set row [dict get $cycle row]
             dict lappend wordlines $row [list $rise 1] [list $fall 0]
         }
-        if {$read} {
+        if {$sense} {
             lappend sae [list [expr {$rise + $sae_delay}] 1] [list $fall 0]
         }
         incr index
@@ -100,6 +102,9 @@ proc stimulus {cycles} {
     lappend lines "* stimulus: ideal edges into the bench's own standard-cell drivers"
     lappend lines "vclk_s clk_s 0 [pwl $clk]"
     lappend lines "vsae_s sae_s 0 [pwl $sae]"
+    # Power-on reset: trim_ctrl's flops leave the operating point in any
+    # state, and the first read comes before the first falling edge of CLK.
+    lappend lines "vrst_n_s rst_n_s 0 [pwl [list {0 0} [list $reset_end 1]]]"
     foreach name {col0 col1 we din tm sl slb} {
         lappend lines "v${name}_s ${name}_s 0 [pwl [dict get $inputs $name]]"
     }
@@ -112,10 +117,11 @@ proc stimulus {cycles} {
     return [join $lines "\n"]
 }
 
-# The column group on one supply, or split by block (colctl, columns and
-# sense core, wired as in spice/tinyreadpath.spice and spice/colgroup.spice)
-# so that the current bench can measure each block's share
-proc fixture {{split 0}} {
+# The top level on one supply, or split by block (colctl, trim_ctrl, columns
+# and sense core, wired as in spice/tinyreadpath.spice and spice/colgroup.spice)
+# so that the current bench can measure each block's share. code is the
+# FUSE_IN code and note the deck's comment on it.
+proc fixture {code note {split 0}} {
     set wordlines [join [lmap row {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {set _ wl$row}] " "]
     if {!$split} {
         set dut [string map [list @WL@ $wordlines] {* supplies: the IP alone on vdd, drivers and bias on the bench supply
@@ -123,49 +129,49 @@ vdd vdd 0 {vdd}
 vbench vddb 0 {vdd}
 iibias vddb ibias {ibias}
 
-* column group under test
-xtop vdd 0 ibias clk @WL@ col0 col1 we din sae tm
-+ trim0 trim1 trim2 trim3 half sl slb dout tinyreadpath
+* top level under test
+xtop vdd 0 ibias clk rst_n @WL@ col0 col1 we din sae tm
++ fuse_in0 fuse_in1 fuse_in2 fuse_in3 sl slb dout fuse0 fuse1 fuse2 fuse3 done tinyreadpath
 }]
     } else {
         set dut [string map [list @WL@ $wordlines] {* supplies: each block of the IP on its own source, drivers and bias on the bench supply
 vdd_colctl vdd_colctl 0 {vdd}
+vdd_trim_ctrl vdd_trim_ctrl 0 {vdd}
 vdd_columns vdd_columns 0 {vdd}
 vdd_sense_core vdd_sense_core 0 {vdd}
 vbench vddb 0 {vdd}
 iibias vddb ibias {ibias}
 
-* column group under test, as the top level and the column group wire it
+* top level under test, as the top level and the column group wire it
 xctl clk col0 col1 we tm din sae pre_n sel_n0 sel_n1 sel_n2 sel_n3 tsel_n dwl
 + wsel0 wsel1 wsel2 wsel3 zrst saei dinq vdd_colctl 0 colctl
+xtrimclk trim_clk clk vdd_trim_ctrl 0 sg13g2_buf_1
+xtrim trim_clk rst_n tm dout fuse_in0 fuse_in1 fuse_in2 fuse_in3 trim0 trim1 trim2 trim3 half
++ fuse0 fuse1 fuse2 fuse3 done vdd_trim_ctrl 0 trim_ctrl
 xcols bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 @WL@
 + pre_n vpre wsel0 wsel1 wsel2 wsel3 dinq sl slb vdd_columns 0 columns
 xcore bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 sel_n0 sel_n1 sel_n2 sel_n3 tsel_n dwl pre_n zrst saei
 + trim0 trim1 trim2 trim3 half dout vpre ibias vdd_sense_core 0 sense_core
 }]
     }
-    return "$dut\n[drivers]"
+    return "$dut\n[drivers $code $note]"
 }
 
-proc drivers {} {
-    return {* input drivers
-xdclk clk_s clk vddb 0 tb_driver
-xdsae sae_s sae vddb 0 tb_driver
-xdcol0 col0_s col0 vddb 0 tb_driver
-xdcol1 col1_s col1 vddb 0 tb_driver
-xdwe we_s we vddb 0 tb_driver
-xddin din_s din vddb 0 tb_driver
-xdtm tm_s tm vddb 0 tb_driver
-xdsl sl_s sl vddb 0 tb_driver
-xdslb slb_s slb vddb 0 tb_driver
-xdhalf 0 half vddb 0 tb_driver
-* mid-scale trim code 8 until the trim controller drives it
-xdtrim0 0 trim0 vddb 0 tb_driver
-xdtrim1 0 trim1 vddb 0 tb_driver
-xdtrim2 0 trim2 vddb 0 tb_driver
-xdtrim3 vddb trim3 vddb 0 tb_driver
-xload dout vddb 0 tb_load
-}
+proc drivers {code note} {
+    set lines [list "* input drivers"]
+    foreach name {clk rst_n sae col0 col1 we din tm sl slb} {
+        lappend lines "xd$name ${name}_s $name vddb 0 tb_driver"
+    }
+    lappend lines "* $note"
+    foreach bit {0 1 2 3} {
+        set level [expr {($code >> $bit) & 1 ? "vddb" : "0"}]
+        lappend lines "xdfuse_in$bit $level fuse_in$bit vddb 0 tb_driver"
+    }
+    lappend lines "* outputs"
+    foreach name {dout fuse0 fuse1 fuse2 fuse3 done} {
+        lappend lines "xload_$name $name vddb 0 tb_load"
+    }
+    return "[join $lines \n]\n"
 }
 
 proc wordline_drivers {} {
@@ -198,7 +204,7 @@ proc presets {levels {array xtop.xcg.xcols.xarray}} {
 proc header {title {options klu}} {
     set lines [list "* tinyreadpath $title bench" "* Generated by scripts/gen_benches.tcl; edit the generator, not this file."]
     foreach file {spice/array.spice spice/columns.spice spice/sense_core.spice spice/colgroup.spice build/logic/colctl.spice
-        spice/tinyreadpath.spice benches/drivers.spice} {
+        build/logic/trim_ctrl.spice spice/tinyreadpath.spice benches/drivers.spice} {
         lappend lines ".include \$ROOT/$file"
     }
     # The default sparse solver spent three quarters of the run factoring the
@@ -261,10 +267,18 @@ append access_waveforms " bl1 bl2 bl3 blb1 blb2 blb3 dl dlb sel_n0 saei z zb"
 # iterations and read the same bits and access times within 1 % (doc/ci_time.rst).
 set read_options "klu reltol=1e-3"
 
+# FUSE_IN of the read benches
+set read_code 5
+set read_note "fused code 5, where the matched part's trim search ends (trim bench, --samples 0, tt)"
+
 # A deck of reads that writes its waveforms for the access measurement
-proc write_read_deck {name cycles levels waveforms} {
-    global read_options
-    write_deck $name [join [list [header $name $read_options] [fixture] [wordline_drivers] [stimulus $cycles] [presets $levels] "
+proc write_read_deck {name cycles levels waveforms {code {}} {note {}}} {
+    global read_options read_code read_note
+    if {$code eq {}} {
+        set code $read_code
+        set note $read_note
+    }
+    write_deck $name [join [list [header $name $read_options] [fixture $code $note] [wordline_drivers] [stimulus $cycles] [presets $levels] "
 .tran 200p [stop_time $cycles]
 .control
 set wr_singlescale
@@ -323,7 +337,7 @@ foreach run {1 2} {
 }
 # ngspice caps its internal step at the print step; 200 ps leaves the edges
 # to its error control
-write_deck checkerboard [join [list [header checkerboard $read_options] ".param inv=0" [fixture] [wordline_drivers] [stimulus $cycles] [presets $levels] "
+write_deck checkerboard [join [list [header checkerboard $read_options] ".param inv=0" [fixture $read_code $read_note] [wordline_drivers] [stimulus $cycles] [presets $levels] "
 .tran 200p [stop_time $cycles]
 .control
 set wr_singlescale
@@ -341,7 +355,7 @@ for {set index 0} {$index < 12} {incr index} {
 }
 set from [ns [expr {$start + 4 * $period}]]
 set to [ns [expr {$start + 12 * $period}]]
-set blocks {colctl columns sense_core}
+set blocks {colctl trim_ctrl columns sense_core}
 set averages {}
 foreach block $blocks {
     lappend averages "meas tran idd_$block avg i(vdd_$block) from=$from to=$to" \
@@ -350,7 +364,7 @@ foreach block $blocks {
 }
 lappend averages "let idd_avg_ua = [join [lmap block $blocks {set _ idd_${block}_ua}] { + }]" \
     "echo \"idd_avg_ua = \$&idd_avg_ua\""
-write_deck current [join [list [header current $read_options] [fixture 1] [wordline_drivers] [stimulus $cycles] [presets $read_levels xcols.xarray] "
+write_deck current [join [list [header current $read_options] [fixture $read_code $read_note 1] [wordline_drivers] [stimulus $cycles] [presets $read_levels xcols.xarray] "
 .tran 20p [stop_time $cycles]
 .control
 run
@@ -369,4 +383,27 @@ set model_probes [list "let sel_n0 = v(xtop.sel_n0)" "let zrst = v(xtop.zrst)" "
     "let z = v(xtop.xcg.xcore.z)" "let zb = v(xtop.xcg.xcore.zb)"]
 set model_waveforms [string map [list "wrdata model_read.txt" "[join $model_probes "\n"]\nwrdata model_read.txt"] [waveforms model_read.txt]]
 append model_waveforms " sel_n0 zrst saei z zb"
-write_read_deck model_read $cycles $read_levels $model_waveforms
+# The model's side of the comparison (benches/model_read.sv) holds TRIM at 8
+write_read_deck model_read $cycles $read_levels $model_waveforms 8 "mid-scale code 8, as the model's reads hold TRIM"
+
+# selftrim: test reads on the dummy pair until trim_ctrl has searched, one
+# cycle to start the search and four decisions. FUSE_IN holds 10, whose every
+# bit differs from the 5 that the matched part's search finds, so TRIM can't
+# end at the right code by passing FUSE_IN through.
+set cycles {}
+for {set index 0} {$index < 5} {incr index} {
+    lappend cycles [dict create op test col 0]
+}
+set selftrim_probes [lmap name {trim0 trim1 trim2 trim3 half} {set _ "let $name = v(xtop.$name)"}]
+write_deck selftrim [join [list [header selftrim $read_options] \
+    [fixture 10 "fused code 10, unlike the code that the search should find"] [wordline_drivers] \
+    [stimulus $cycles] [presets $read_levels] "
+.tran 200p [stop_time $cycles]
+.control
+set wr_singlescale
+set wr_vecnames
+run
+[join $selftrim_probes "\n"]
+wrdata selftrim.txt clk trim0 trim1 trim2 trim3 half done fuse0 fuse1 fuse2 fuse3 dout
+.endc
+.end"] "\n"]
