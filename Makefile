@@ -4,7 +4,7 @@ LEAVES   := bitcell rowload precharge write_driver colmux dummy_pair cdu trim_da
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := benches/access.sp benches/checkerboard.sp benches/current.sp benches/solid_read.sp \
-	benches/model_read.sp
+	benches/model_read.sp benches/selftrim.sp
 
 .PHONY: all netlists generated test test-tcl headroom trim-precise crossings solid-read signoff read plots model-records setup-hold clean
 all: netlists logic generated layout
@@ -61,6 +61,7 @@ test-tcl: test-logic test-layout
 	tclsh tests/flow.test
 	tclsh tests/setup_hold.test
 	tclsh tests/plots.test
+	tclsh tests/selftrim.test
 
 signoff: all
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
