@@ -131,16 +131,23 @@ proc measure::read_windows {table vdd} {
     return $windows
 }
 
-# DOUT level at the end of a read window (the word line's fall), as 0 or 1.
+# DOUT level that a read leaves, as 0 or 1. The set-reset latch holds DOUT
+# until the next strobe, so it is taken where the next word line rises (or at
+# the end of the run): a decision that resolves after the word line falls
+# counts, right or wrong.
 proc measure::read_bit {table vdd window} {
     set times [column $table time]
     set dout [column $table dout]
-    return [expr {[value_at $times $dout [lindex $window 1]] > $vdd / 2.0}]
+    set at [lindex $times end]
+    foreach rise [crossings $times [column $table wl] [expr {$vdd / 2.0}] rise] {
+        if {$rise > [lindex $window 1]} {
+            set at $rise
+            break
+        }
+    }
+    return [expr {[value_at $times $dout $at] > $vdd / 2.0}]
 }
 
-# Access time of every read in which DOUT changes: word line at VDD/2 to DOUT at VDD/2.
-# Returns a list of {start expected seconds}. A read whose DOUT is wrong at the
-# end of its window is an error, since its access time is undefined.
 proc measure::access_times {table vdd} {
     set times [column $table time]
     set dout [column $table dout]
@@ -205,7 +212,7 @@ proc measure::swing_mv {table vdd lines} {
     return [expr {$worst * 1e3}]
 }
 
-# Reads whose DOUT matches the expected value at the end of the window.
+# Reads whose DOUT, as the read leaves it, matches the expected value.
 proc measure::correct_reads {table vdd} {
     set count 0
     foreach window [read_windows $table $vdd] {

@@ -53,6 +53,25 @@ test value-at-interpolates {value_at interpolates between samples} -body {
     format %.3f [measure::value_at {0 1e-9 2e-9} {0 1 3} 1.5e-9]
 } -result 2.000
 
+test read-bit-late {a read that flips DOUT the wrong way after the word line falls is wrong} -body {
+    # read 0 expects 1 and gets it at 0.8 ns; read 1 expects 0, and DOUT
+    # stays high until it falls 0.4 ns after the word line, then rises
+    # again at 2.5 ns, a late wrong decision
+    set path [makeFile {} late.txt]
+    set channel [open $path w]
+    puts $channel " time wl reading expected dout"
+    foreach row {
+        {0 0 1.2 1.2 0} {1e-9 0 1.2 1.2 0} {1.1e-9 1.2 1.2 1.2 0} {1.85e-9 1.2 1.2 1.2 1.2}
+        {3e-9 1.2 1.2 1.2 1.2} {3.1e-9 0 1.2 1.2 1.2}
+        {5e-9 0 1.2 0 1.2} {5.1e-9 1.2 1.2 0 1.2} {5.5e-9 1.2 1.2 0 0} {7e-9 1.2 1.2 0 0}
+        {7.1e-9 0 1.2 0 0} {7.5e-9 0 1.2 0 1.2} {9e-9 0 1.2 0 1.2}} {
+        puts $channel " [join $row { }]"
+    }
+    close $channel
+    set table [measure::read_table $path]
+    measure::correct_reads $table $vdd
+} -result 1
+
 test access-known {access time of a known edge} -body {
     set path [write_reads [makeFile {} reads1.txt] {{1 0.8} {0 0.7}}]
     set table [measure::read_table $path]
