@@ -32,3 +32,9 @@ set_input_delay -clock CLK -min 1.2 [get_ports DOUT]
 # outputs settle before the next rising edge, where the next access starts
 set_output_delay -clock CLK -max 0.2 [all_outputs]
 set_output_delay -clock CLK -min 0.0 [all_outputs]
+
+# TRIM and HALF change at the falling edge and steer the DAC, so they have
+# to settle only before ZRST releases Z, at least 0.2 ns after CLK rises at
+# every corner (colctl's RESET_OFF in doc/model.rst); the DAC's source
+# inverters take about 0.05 ns after that. They are held to CLK's rise.
+set_output_delay -clock CLK -max 0.0 [get_ports {TRIM[*] HALF}]

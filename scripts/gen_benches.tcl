@@ -145,8 +145,7 @@ iibias vddb ibias {ibias}
 * top level under test, as the top level and the column group wire it
 xctl clk col0 col1 we tm din sae pre_n sel_n0 sel_n1 sel_n2 sel_n3 tsel_n dwl
 + wsel0 wsel1 wsel2 wsel3 zrst saei dinq vdd_colctl 0 colctl
-xtrimclk trim_clk clk vdd_trim_ctrl 0 sg13g2_buf_1
-xtrim trim_clk rst_n tm dout fuse_in0 fuse_in1 fuse_in2 fuse_in3 trim0 trim1 trim2 trim3 half
+xtrim clk rst_n tm dout fuse_in0 fuse_in1 fuse_in2 fuse_in3 trim0 trim1 trim2 trim3 half
 + fuse0 fuse1 fuse2 fuse3 done vdd_trim_ctrl 0 trim_ctrl
 xcols bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 @WL@
 + pre_n vpre wsel0 wsel1 wsel2 wsel3 dinq sl slb vdd_columns 0 columns
