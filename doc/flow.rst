@@ -108,23 +108,28 @@ Results
 -------
 
 Figures after detailed routing, with parasitics from OpenRCX, from
-`signoff sim signoff/tinyreadpath.toml flow --corner tt` on the working
-tree of commit 0d97051 with DOUT one gate from trim_ctrl's code flops (the
-routed netlist of the flow, not the transistor netlist of mk/logic.mk):
+`signoff sim signoff/tinyreadpath.toml flow --corner tt` on commit 7d9444b,
+with DOUT one gate from trim_ctrl's code flops and trim_ctrl's clock gated
+(the routed netlist of the flow, not the transistor netlist of
+mk/logic.mk):
 
 ======== ============= ============
 Corner   Setup slack   Hold slack
 ======== ============= ============
-slow     +0.0302 ns    0.0880 ns
-fast     +0.1194 ns    0.0701 ns
+slow     +0.0164 ns    0.1044 ns
+fast     +0.2432 ns    0.0749 ns
 ======== ============= ============
 
-Detailed routing ends with 0 violations. The design has 149 cells besides
-469 fillers, 1773 um2 in the 60 um core. The run took 61.4 CPU seconds
+Detailed routing ends with 0 violations. On commit 4964cf8, before the
+clock gate, the design had 149 cells besides 469 fillers, 1773 um2 in the
+60 um core. The run took 61.4 CPU seconds
 (50.4 user, 11.0 system) in 58 s, one thread; global and detailed routing
 take 25 s of that.
 
-The worst setup path still runs from DOUT into trim_ctrl's code flops. It
-missed by 0.24 ns until DOUT reached the flops through one gate
-(doc/failures/flow_dout_setup.rst). The run above took 66 CPU seconds in
-62 s.
+The paths from DOUT into trim_ctrl's code flops missed by 0.24 ns until
+DOUT reached the flops through one gate (doc/failures/flow_dout_setup.rst).
+With the clock gate, the worst setup path runs from trim_ctrl's DONE flop
+to TRIM3 through the gate's 0.36 ns of clock latency. TRIM and HALF steer
+the DAC and have to settle only before ZRST releases Z, at least 0.2 ns
+after CLK rises, so flow/logic.sdc holds them to CLK's rise instead of 0.2 ns
+before it. The run above took about a minute on one thread.

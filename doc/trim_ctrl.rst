@@ -136,9 +136,23 @@ Synthesis
 ``make logic`` maps trim_ctrl to kit cells with the same Yosys recipe as
 colctl (mk/logic.mk) and converts it to build/logic/trim_ctrl.spice with
 scripts/v2spice.tcl. The recipe stops unless every flop is a kit reset flop
-with RESET_B on RST_N, and no latch or unmapped cell is left. The kit has rising-edge flops only,
-so each of the eight sg13g2_dfrbpq_1 gets its own sg13g2_inv_1 on CLK from
-Yosys's dfflibmap. The netlist has 56 cells.
+with RESET_B on RST_N, and no latch or unmapped cell is left.
+
+Three parts are placed by hand in the RTL:
+
+- The clock gate. The kit has rising-edge flops only, so the registers take
+  CLK through one sg13g2_inv_1 and an sg13g2_lgcp_1, whose latch follows
+  the enable (TM, or a search state still set) while CLK is high. In
+  normal reads the gate is closed and only the inverter and the gate's
+  input switch. Ungated, the eight flops and their clock inverters drew
+  58.0 uA at tt in the current bench.
+- One sg13g2_o21ai_1 for each code bit, Y = ~((DOUT | ~decide) & (decide |
+  ~keep)), so DOUT, which settles late in the high phase, reaches each code
+  flop through one gate. Yosys had mapped the keep-or-take choice as a
+  shared enable three gates deep, and the flow missed setup by 0.24 ns at
+  the slow corner (doc/failures/flow_dout_setup.rst).
+
+The netlist has 52 cells, eight of them sg13g2_dfrbpq_1.
 
 Testbench
 ---------
@@ -147,19 +161,24 @@ Testbench
 signoff/tinyreadpath.toml) runs benches/logic/logic_tb.sv in Icarus with
 trim_ctrl, the RTL of colctl and the column, once with rtl/trim_ctrl.sv and
 once with the gate netlist build/logic/trim_ctrl.v and the kit's Verilog
-cell models. Until the timed column model is built, the column is
-benches/logic/column_stand_in.sv. Its test reads set DOUT high when
-offset + (TRIM - 7.5 - HALF/2) x 0.42 uA is above zero, 0.3 ns after SAE
-rises, and its reads return the bit last written to the column. The clock
-runs at 250 MHz, SAE rises 1.5 ns after CLK, and the pins change 0.1 ns
-after the rising edge.
+cell models. The column is the timed model of doc/model.rst with its tt
+defaults, except that its systematic offsets are zero and HALF takes
+exactly half of the 0.147 uA DAC step at Z, so the flip point of each
+search is known: the bench sets the part's offset at Z to (7.5 - flip) x
+0.147 uA. Row 0's word line follows CLK in the colctl cases only, so no
+cell read leaves copy current behind before a search. The clock runs at
+250 MHz, SAE rises 1.2 ns after CLK as in the read benches, and the pins
+change 0.1 ns after the rising edge.
 
 .. list-table::
    :header-rows: 1
 
    * - Case
      - Check
-   * - Flip point from -0.5 to 15.5 steps, 0.05 apart (321 searches)
+   * - Flip point from -0.475 to 15.475 steps, 0.05 apart (320 searches),
+       each at least 0.025 steps from a decision level, where Z - ZB at the
+       strobe is about 0.06 mV and the model's latch still decides before
+       CLK falls
      - DONE at the fourth falling edge after the search starts, HALF high
        during the search, FUSE equal to TRIM, and the code within half a
        step of the flip point (clamped to 0 and 15)
@@ -185,12 +204,12 @@ registers still unknown, and checks the ten output bits right after it, at
 three falling edges under reset and at six after its release. It runs on
 the RTL and the gates too.
 
-The logic bench printed ``failures = 0`` and ``unknown_outputs = 0`` on
-commit 0e03dd3 (RTL and gate netlist in Icarus 13.0, with the column
-stand-in). With tests/faults/trim_half_adds.patch applied, which shows the
-trial code plus one during the search as if HALF added half a step, 269 of
-the 324 searches end out of bounds on each of the RTL and the gates
-(``failures = 538``).
+The logic bench printed ``failures = 0`` and ``unknown_outputs = 0`` with the trim_ctrl of
+commit 7d9444b (RTL and gate netlist in
+Icarus 13.0, around the column model). With
+tests/faults/trim_half_adds.patch applied to a copy, which shows the trial
+code plus one during the search as if HALF added half a step, it printed
+``failures = 566``. The bench takes about 15 s.
 
 Icarus prints 68 lines of ``sorry: ifnone with an edge-sensitive path is
 not supported`` for the kit's cell models. They come from the specify
@@ -203,10 +222,10 @@ Top level
 spice/tinyreadpath.spice places trim_ctrl beside colctl. It samples DOUT
 from the latch and drives TRIM0-3 and HALF of the sense core, so RST_N,
 FUSE_IN0-3, FUSE0-3 and DONE are pins of the macro and TRIM and HALF are
-not. Its clock comes through one sg13g2_buf_1. With the eight flop clock
-inverters straight on CLK, the bench's kit buf_2 drove a slower edge and
-the column-0 mux opened 0.10 ns later at ss_cold and 100 C. Behind the
-buffer it opens 0.01 ns later than without trim_ctrl.
+not. CLK reaches it at one sg13g2_inv_1, the clock gate's inverter. The
+ungated version had eight flop clock inverters on CLK, which made the
+bench's kit buf_2 drive a slower edge and opened the column-0 mux 0.10 ns
+later at ss_cold and 100 C, until a buffer took them off CLK.
 
 The whole-circuit benches of scripts/gen_benches.tcl hold RST_N low for
 the first nanosecond, so the operating point starts trim_ctrl idle before
@@ -214,9 +233,9 @@ the first read at 4 ns. They drive TM low and FUSE_IN with code 5, where
 the trim bench's search ends for the matched part. The model bench's read
 keeps code 8, as the model's own reads do.
 
-In read mode trim_ctrl draws 58.0 uA at tt in the current bench, with
-11.5 uA of it in the clock buffer, because the flops and their clock
-inverters switch every cycle while the controller is idle.
+In read mode the gated trim_ctrl adds about 7 uA at tt: the current bench
+gave 510.9 uA in all against 503.6 uA before trim_ctrl was wired in.
+Ungated, with its clock buffer, it drew 58.0 uA.
 
 The selftrim bench (benches/selftrim.sp) runs the search on the whole top
 level at tt. RST_N is pulsed at the start, TM is high, FUSE_IN holds 10
@@ -256,9 +275,7 @@ part.
      - 1
      - low
 
-These figures come from ``signoff sim signoff/tinyreadpath.toml`` on the
-working tree over commit d1e2440, with the four drawn leaves extracted
-(capacitance only): access at ss_cold for the mux timing (against the deck
-of d1e2440), current and selftrim at tt. The 11.5 uA of the clock buffer
-comes from a deck of trim_ctrl and its buffer alone, clocked at 250 MHz in
-ngspice at tt.
+These figures come from ``signoff sim signoff/tinyreadpath.toml`` with the
+four drawn leaves extracted (capacitance only): the ungated figures on the
+working tree over commit d1e2440, the search above and the gated current
+at tt with the trim_ctrl of commit 7d9444b.

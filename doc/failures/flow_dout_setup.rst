@@ -50,9 +50,9 @@ phase in test mode, but the SDC times the 4 ns clock of the specification.
 Fix: each code flop now takes its next value from one placed gate with DOUT
 on its fastest input (an o21ai per bit, kept through synthesis and the
 flow), Y = ~((DOUT | ~decide) & (decide | ~keep)), where decide and keep
-come from the flops. The flow then ends with +0.0302 ns of setup slack at
-slow and +0.1194 ns at fast, hold 0.0701 ns, no route violations
-(`signoff sim signoff/tinyreadpath.toml flow --corner tt`, working tree of
-commit 0d97051 with the gate in rtl/trim_ctrl.sv). The logic bench around
-the model and the reset test still pass on the RTL and the gates, and the
-planted fault trim_half_adds is still caught (566 failures).
+come from the flops. Before trim_ctrl's clock gate, the flow then ended with
++0.0302 ns of setup slack at slow and +0.1194 ns at fast, hold 0.0701 ns,
+no route violations. With the gate (commit 7d9444b) it ends at +0.0164 ns
+and +0.2432 ns, hold 0.0749 ns, and no route violations (doc/flow.rst). The
+logic bench and the reset test pass on the RTL and the gates, and the
+planted fault trim_half_adds is caught (566 failures).
