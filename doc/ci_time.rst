@@ -165,3 +165,28 @@ source-switched DAC, took 90.3 CPU-minutes and 14.0 minutes on 8 cores
 the wall times of their run folders; the README's CPU table has the rest).
 The final run, on commit 44d995f (the cell guesses moved into one shared
 file), took 88.5 CPU-minutes and 13.7 minutes, with the same figures.
+
+The trim controller in the read benches
+---------------------------------------
+
+trim_ctrl's 52 cells add about 450 transistors to every whole-circuit
+bench, where they only pass FUSE_IN, and ngspice evaluates them at every
+iteration like the rest. The first pattern of the checkerboard at ff_hot
+(extracted leaves) took 164.7 s of analysis with trim_ctrl and 127.0 s with
+TRIM driven by four kit buffers instead, at nearly the same iterations
+(16,000 and 15,740) and time points (4,085 and 4,057), so the controller
+costs about 30 % in every read bench.
+
+The same pattern took 151.2 s with a truncation tolerance of 14 instead of
+7, 137.3 s with trapezoidal integration, and 121.3 s with both, where the
+rejected time points fell from 724 to 206 of about 2,500. The read benches
+now run with both. With them the checkerboard read 80 of 80 bits at ss_cold
+and ff_hot (4.3 and 4.2 minutes a run, three runs at once), and access at
+ss_cold gave 1.9330 and 1.9368 ns at 0 and 100 C against 1.9328 and 1.9403
+ns with gear; the bitline swing moved from 47.38 to 50.62 mV at 0 C and the
+precharge error from 36.80 to 36.31 mV.
+
+Runs: the first checkerboard pattern of run.sp at ff_hot in four settings,
+`rusage all`, three or four at once; checkerboard at ss_cold and ff_hot and
+access at ss_cold through `signoff sim` with trim_ctrl's clock gate, in a
+copy of commit 6c2f2d7's tree with the read options changed.

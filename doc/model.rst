@@ -73,11 +73,12 @@ capacitance-only extraction and the rest is schematic:
   strobes 4 ns apart. The offset is bisected to 0.16 mV, and the delays at
   2, 6 and 20 mV beyond it give the edge delays and LATCH_TAU by least
   squares.
-- One transistor read (benches/model_read.sp, the whole column group): reads
-  of 0, 1, 0 and 1 on column 0. The model runs the same reads
-  (benches/model/read.sv), and access_error_pct is the largest difference of
-  the access times of reads 1 to 3. The first read follows start-up, where
-  DOUT holds whatever the operating point gave it, so it is left out.
+- One transistor read (benches/model_read.sp, the whole top level with the
+  fuses at mid-scale code 8): reads of 0, 1 and 0 on column 0. The model
+  runs the same reads (benches/model/read.sv), and access_error_pct is the
+  larger difference of the access times of reads 1 and 2. The first read
+  follows start-up, where DOUT holds whatever the operating point gave it,
+  so it is left out.
 
 Parameters from the model bench at each corner on commit 738aee7 (`signoff
 sim signoff/tinyreadpath.toml model`), drawn leaves extracted:

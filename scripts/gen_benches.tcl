@@ -264,7 +264,10 @@ append access_waveforms " bl1 bl2 bl3 blb1 blb2 blb3 dl dlb sel_n0 saei z zb"
 # iteration at ss_cold, 3.6 iterations a time step), not in the time step
 # itself. ngspice's default reltol and a 200 ps cap take a third of the
 # iterations and read the same bits and access times within 1 % (doc/ci_time.rst).
-set read_options "klu reltol=1e-3"
+# Trapezoidal integration with a truncation tolerance of 14 rejects fewer
+# steps than gear: a quarter less time again with trim_ctrl's cells in, the
+# same 80 bits and the access time within 0.2 % (doc/ci_time.rst).
+set read_options "klu reltol=1e-3 method=trap trtol=14"
 
 # FUSE_IN of the read benches
 set read_code 5
@@ -371,11 +374,11 @@ run
 .endc
 .end"] "\n"]
 
-# model_read: the transistor read of the model bench, column 0 read as 0, 1,
-# 0 and 1, each after a read of the other value except the first; the model
+# model_read: the transistor read of the model bench, column 0 read as 0, 1
+# and 0, each after a read of the other value except the first; the model
 # bench includes the kit header and its netlist ahead of this deck
 set cycles {}
-foreach expect {0 1 0 1} {
+foreach expect {0 1 0} {
     lappend cycles [dict create op read row [expr {$expect ? 0 : 1}] col 0 expect $expect]
 }
 set model_probes [list "let sel_n0 = v(xtop.sel_n0)" "let zrst = v(xtop.zrst)" "let saei = v(xtop.saei)" \

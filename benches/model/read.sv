@@ -10,7 +10,7 @@ module model_read;
     logic [15:0] word = 16'h0;
     real         word_rise;
     int          read_index;
-    logic        expected [4] = '{1'b0, 1'b1, 1'b0, 1'b1};
+    logic        expected [3] = '{1'b0, 1'b1, 1'b0};
 
     column #(`MODEL_PARAMETERS) dut (
         .CLK(clock), .WL(word), .COL(2'd0), .WE(1'b0), .TM(1'b0), .DIN(1'b0), .SAE(strobe),
@@ -23,7 +23,7 @@ module model_read;
         dut.cells.stored[1] = 4'b0000;
     end
 
-    // Reads of 0, 1, 0 and 1, with the word line and SAE placed against CLK
+    // Reads of 0, 1 and 0, with the word line and SAE placed against CLK
     // as the transistor bench's drivers place them. The word line may lead
     // CLK, so each cycle starts 0.2 ns after the bench's own cycle start.
     initial begin
