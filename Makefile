@@ -122,7 +122,7 @@ TRIM_SAMPLES   := 40
 ACCESS_RUNS    := $(RUNS)/access
 ACCESS_CORNERS := $(CORNERS)
 ACCESS_TEMPS   := 0 100
-PLOT_RUN        = signoff run signoff/tinyreadpath.toml, commit $(shell git describe --always --dirty)
+PLOT_RUN       := signoff run signoff/tinyreadpath.toml, commit $(shell git describe --always --dirty)
 PLOT_DIR       := build/plots
 
 # gnuplot SCRIPT PNG SETTINGS draws into $(PLOT_DIR) first, so a failed

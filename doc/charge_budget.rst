@@ -58,7 +58,8 @@ takes 5 mV of the 12 mV there.
 In the CI run on commit 95f3ae6, with the source-switched DAC, the reads
 of 0 at ss_cold and 100 C settle 1.888 to 1.928 ns after the word line
 rises, 0.07 to 0.11 ns before it falls, and every read and all 80
-checkerboard bits are correct at every corner. The first read of the bench
+checkerboard bits were counted correct at every corner; two of those reads
+were in fact wrong, as the next paragraphs show. The first read of the bench
 no longer changes DOUT there, so it gives no access time.
 
 The read benches now run at the fused code 5 of the matched part, which
@@ -74,8 +75,9 @@ At code 8 the same corner misreads twice in the access deck of commit
 d1e2440. In the reads of 0 at 24 and 32 ns, each after a read of 0, Z - ZB
 is only -3.8 and -3.7 mV at the strobe, the latch resolves late, and DOUT
 rises to 1 0.50 and 0.36 ns after the word line falls. The access
-measurement samples DOUT at the word-line fall, so it counted both reads
-as correct.
+measurement sampled DOUT at the word-line fall, so it counted both reads
+as correct; it now takes DOUT where the next word line rises
+(doc/failures/late_wrong_read.rst).
 
 Runs for the two paragraphs above: `signoff sim signoff/tinyreadpath.toml
 access --corner ss_cold`, drawn leaves extracted, on commit d1e2440 (code
@@ -84,3 +86,10 @@ access --corner ss_cold`, drawn leaves extracted, on commit d1e2440 (code
 Runs: access at tt, ss_cold and sf_hot (0 and 100 C), extracted leaves,
 reltol 1e-3; checkerboard at ss_cold, extracted; the latch alone,
 extracted, at ss_cold; all on commit 55539b4 or its working tree.
+
+With trim_ctrl's clock gate and the read benches' trapezoidal integration
+(CI run on a clean clone of commit cbc155f, drawn leaves extracted), the
+worst access at ss_cold is 1.933 ns at 0 C and 1.937 ns at 100 C, a read of
+1 right after a write of 0, which settles 0.01 ns before the word line
+falls. Every read of the access and checkerboard benches is correct at
+every corner with the bit taken where the next word line rises.

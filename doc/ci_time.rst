@@ -190,3 +190,9 @@ Runs: the first checkerboard pattern of run.sp at ff_hot in four settings,
 `rusage all`, three or four at once; checkerboard at ss_cold and ff_hot and
 access at ss_cold through `signoff sim` with trim_ctrl's clock gate, in a
 copy of commit 6c2f2d7's tree with the read options changed.
+
+The CI run on a clean clone of commit cbc155f, with the column model, the
+logic and its flow, trim_ctrl in every whole-circuit bench and these
+options, took 93.0 CPU-minutes and 13.3 minutes on 8 cores (trim 34.3,
+checkerboard 22.1, access 11.4, stability 6.3, model 5.0 CPU-minutes by the
+wall times of their run folders; the README's CPU table has the rest).

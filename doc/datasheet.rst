@@ -124,12 +124,108 @@ after a rising edge reaches both blocks in the same cycle.
 The access time is taken from the word line's rise through VDD/2 to DOUT
 through VDD/2. DOUT holds its value until the next strobe.
 
-@ACCESS@
+Access time at each corner, from the CI run named under Results, with the
+four drawn leaves extracted:
+
+=========== ========== ========== ========== ========== ==========
+Temperature tt         ss_cold    ff_hot     sf_hot     fs_cold
+=========== ========== ========== ========== ========== ==========
+0 C         1.608 ns   1.933 ns   1.479 ns   1.793 ns   1.739 ns
+100 C       1.625 ns   1.937 ns   1.498 ns   1.839 ns   1.760 ns
+=========== ========== ========== ========== ========== ==========
+
+The slowest read is a 1 right after a write of 0 to another row of the same
+column at ss_cold and 100 C. It settles 0.01 ns before the word line falls,
+short of the 0.2 ns that the design aims at (Open rows).
 
 Results
 -------
 
-@RESULTS@
+Three sets of figures are given:
+
+- Extracted: `signoff run signoff/tinyreadpath.toml` in the CI run on a
+  clean clone of commit cbc155f, with the four drawn leaves simulated as
+  their capacitance-only extraction and the rest as schematics. These are
+  the figures that sign-off judges.
+- Schematic: `signoff sim signoff/tinyreadpath.toml access checkerboard
+  current stability startup rin selftrim model --schematic` on commit
+  b4a6301, whose circuits and decks are those of cbc155f. The trim bench was
+  not run on the schematic.
+- Model: the column model with the parameters that the model bench took
+  from its block runs at each corner, in the same CI run.
+
+The read benches hold the fuses at the matched part's code 5, except the
+model bench's read, which keeps mid-scale 8 as the model does.
+
+================== ========= ========= ========= ========= ========= ============
+Row                tt        ss_cold   ff_hot    sf_hot    fs_cold   Limit
+================== ========= ========= ========= ========= ========= ============
+Access (ns), E     1.625     1.937     1.498     1.839     1.760     at most 2.5
+Access (ns), S     1.496     1.784     1.400     1.645     1.578
+Bitline swing, E   57.1      50.6      65.7      50.3      59.3      50 (stretch)
+Bitline swing, S   57.0      49.7      71.4      49.4      60.1
+Precharge err., E  35.1      36.3      36.2      31.2      40.5      at most 5
+Precharge err., S  28.7      30.2      27.9      24.8      35.2
+Rin (ohm), E       440       434       542       578       413       at most 1000
+Rin (ohm), S       390       385       493       516       367
+PM RGC (deg), E    73.9      76.5      72.2      75.0      73.9      50 to 180
+PM RGC (deg), S    76.0      78.4      73.9      76.9      76.1
+PM other (deg), E  52.5      55.0      52.3      54.3      54.1      50 to 180
+PM other (deg), S  52.2      55.7      51.7      54.1      54.3
+Start-up (ns), E   46.5      50.5      55.2      62.2      39.5      at most 1000
+Start-up (ns), S   38.2      42.5      46.2      53.2      32.5
+Checkerboard, E    80        80        80        80        80        at least 80
+Checkerboard, S    80        80        80        80        80
+Model error (%), E 1.39      0.67      2.76      1.89      2.09      at most 10
+Model error (%), S 2.86      2.92      4.94      5.14      1.55
+================== ========= ========= ========= ========= ========= ============
+
+E is extracted and S schematic. Access, bitline swing and precharge error
+are the worse of 0 and 100 C (mV for both); the access table above has
+both temperatures. The model error compares the model's read with the
+transistor read of the model bench, whose access times are these (worst
+of a read of 1 after a 0 and a read of 0 after a 1, code 8):
+
+================ ========= ========= ========= ========= =========
+Read             tt        ss_cold   ff_hot    sf_hot    fs_cold
+================ ========= ========= ========= ========= =========
+Model            1.577 ns  1.846 ns  1.456 ns  1.775 ns  1.674 ns
+Transistors, E   1.599 ns  1.833 ns  1.497 ns  1.803 ns  1.710 ns
+================ ========= ========= ========= ========= =========
+
+At the typical corner alone:
+
+=================================== ============== ============== ==============
+Row                                 Extracted      Schematic      Limit
+=================================== ============== ============== ==============
+Supply current, reads at 250 MHz    510.8 uA       478.4 uA       at most 400 uA
+Function at tt (checkerboard)       80 bits        80 bits        at least 80
+Self-trim: DONE, code               1, 5           1, 7           1, within 4-6
+Self-trim: TRIM changes, CLK high   0              0              0
+Cell read current at sf_hot         12.76 uA       12.75 uA       at least 12 uA
+Offset before trim, 40 samples      -10.15 to      not run        reported
+                                    15.40 uA
+Offset after trim, 40 samples       11.375 uA      not run        at most 1.5 uA
+                                    worst, 20
+                                    above 1.5
+=================================== ============== ============== ==============
+
+The supply current splits into the sense core 372.6 uA, colctl 119.9 uA,
+the columns 13.0 uA and trim_ctrl 5.3 uA (extracted). On the schematic the
+self-trim search ends at code 7, not 5: the schematic's systematic offset
+differs from the drawn leaves', and the code is held to the extracted
+matched part's.
+
+The logic and its flow, in the same CI run: the self-checking logic bench
+around the model gave 0 failures and the reset test 0 unknown outputs (RTL
+and gate netlist of trim_ctrl in Icarus); the OpenROAD flow of colctl and
+trim_ctrl ended with setup slack +0.016 ns and hold slack +0.075 ns (worst
+of the slow and fast corners, 5 % derate) and no route violation. The
+four planted faults were caught: a bitcell with long access devices
+(cell read current 9.17 uA at sf_hot), the boosters without their
+compensation capacitors (input resistance 9.7 kohm at ff_hot), a DAC drain
+on the wrong track (LVS of trim_dac), and trim_ctrl showing the trial code
+plus one (566 failures in the logic bench).
 
 Test mode and trim
 ------------------
@@ -154,7 +250,7 @@ Tester procedure
 1. Power up. Ramp VDD to the test supply (1.2 V nominal) with IBIAS at
    10 uA, CLK low, RST_N low, TM low and every WL low. Wait 1 us after the
    ramp ends; the clamp, the precharge rail and the Z reference settle
-   within @STARTUP@ of it at every corner. Pass: supply current within the
+   within 62.2 ns (sf_hot, extracted) of it at every corner. Pass: supply current within the
    limit of the test program.
 2. Reset. Hold RST_N low for at least 10 ns, then raise it while CLK is
    high. Pass: DONE low, FUSE[3:0] = 0.
@@ -202,8 +298,8 @@ The wide-metal limits are 0.22 um on Metal1 (wider than 0.3 um) and 0.24 um
 on Metal2 to Metal5 (wider than 0.39 um) over a run above 1 um.
 
 colctl and trim_ctrl go through the kit's stock OpenROAD flow together
-(doc/flow.rst): routed with no violation, setup slack @FLOWSETUP@ and hold
-slack @FLOWHOLD@ at the slow and fast Liberty corners with a 5 % derate.
+(doc/flow.rst): routed with no violation, setup slack +0.016 ns and hold
+slack +0.075 ns at the slow and fast Liberty corners with a 5 % derate.
 
 Plots
 -----
@@ -218,4 +314,26 @@ Plots
 Open rows
 ---------
 
-@OPEN@
+Each is listed in signoff/pending with its reason; figures from the CI
+run on commit cbc155f, extracted leaves.
+
+- Residual offset after trim: 11.375 uA worst of 40 samples against
+  1.5 uA, 20 samples above 1.5 uA. The untrimmed spread (sigma 5.1 uA) is
+  wider than the DAC's range, 10 samples end at code 0 or 15, and inside
+  the range a decision at 1.08 V and 0 C depends on the ones before it by
+  up to 1 uA (doc/failures/trim_residual.rst and the notes it names).
+- Supply current: 510.8 uA at tt against 400 uA, after three recorded
+  attempts (doc/failures/supply_current.rst).
+- Precharge error (own row): 24.9 to 40.5 mV against 5 mV; the lines with
+  a cell current droop between the word-line rise and the mux opening
+  (doc/failures/precharge_error_word_line.rst).
+- Saturation margin (own rows): signoff gives no figure for the extracted
+  cdu and trim_dac, because their devices are renumbered (a tool
+  limitation); `make headroom` on the schematic stands in and gave
+  -22.8 mV at ff_hot, 9.7 at sf_hot and 15.2 at ss_cold against 50 mV
+  (doc/failures/mirror_headroom.rst).
+- Read margin: at ss_cold and 100 C the slowest read settles 0.01 ns
+  before the word line falls, short of the 0.2 ns aim
+  (doc/charge_budget.rst).
+- Stretch rows, which gate nothing: access under 1.5 ns is met only at
+  ff_hot, 0 C and 100 C; the bitline swing is 43.7 to 65.7 mV against 50 mV.

@@ -132,7 +132,8 @@ A second reading of the plan found four more cases.
      - blocks
      - colctl latches COL, WE, TM and DIN while CLK is high (transparent
        while it is low), and the write drivers take the latched DIN. Setup
-       and hold times to rising CLK are not characterised yet.
+       and hold times to rising CLK are characterised on the transistors
+       (doc/setup_hold.rst).
      - checkerboard and access change every input 0.3 ns after the rising
        edge
    * - C2
@@ -142,8 +143,9 @@ A second reading of the plan found four more cases.
      - HALF subtracts half an LSB, so the search ends at the rounded flip
        point. The trim_ctrl bench must sweep the flip point across the range
        and require the final code within half an LSB of it.
-     - trim (the search runs with HALF on); the trim_ctrl bench, not built
-       yet and listed in signoff/pending
+     - trim (the search runs with HALF on); the logic bench sweeps the flip
+       point in 0.05-step increments around the model (doc/trim_ctrl.rst),
+       and the fault trim_half_adds is caught by it
    * - C3
      - The residual was gated at 1.2 V and 27 C only, while the code must
        hold over 1.08 to 1.32 V and 0 to 100 C.

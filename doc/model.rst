@@ -80,8 +80,10 @@ capacitance-only extraction and the rest is schematic:
   follows start-up, where DOUT holds whatever the operating point gave it,
   so it is left out.
 
-Parameters from the model bench at each corner on commit 738aee7 (`signoff
-sim signoff/tinyreadpath.toml model`), drawn leaves extracted:
+Parameters from the model bench at each corner in the CI run on a clean
+clone of commit cbc155f (`signoff run signoff/tinyreadpath.toml`), drawn
+leaves extracted; `signoff sim` of the model bench on commit 738aee7 gave
+the same values:
 
 ================ ========= ========= ========= ========= =========
 Parameter        tt        ss_cold   ff_hot    sf_hot    fs_cold
@@ -116,22 +118,26 @@ matched to within that resolution.
 Agreement with the transistors
 ------------------------------
 
-Same run, access times from the word line's rise to DOUT:
+Same CI run, access times from the word line's rise to DOUT, the worse of
+the read of 1 after a 0 and the read of 0 after a 1:
 
 ========= ================= ================= ======
-Corner    Model, worst      Transistors       Error
+Corner    Model             Transistors       Error
 ========= ================= ================= ======
-tt        1.5765 ns         1.5712 ns         0.85 %
-ss_cold   1.8457 ns         1.8277 ns         2.21 %
-ff_hot    1.4555 ns         1.4641 ns         0.58 %
-sf_hot    1.7751 ns         1.7676 ns         1.48 %
-fs_cold   1.6743 ns         1.6600 ns         1.75 %
+tt        1.5765 ns         1.5986 ns         1.38 %
+ss_cold   1.8457 ns         1.8334 ns         0.67 %
+ff_hot    1.4555 ns         1.4967 ns         2.76 %
+sf_hot    1.7751 ns         1.8031 ns         1.89 %
+fs_cold   1.6743 ns         1.7101 ns         2.09 %
 ========= ================= ================= ======
 
-The error column is the worst of the three reads at each corner, and the
-specification allows 10 %. The model is slightly slow on reads of 1 at the
-cold corners. The five runs took 5.2 CPU-minutes, about a minute each, most
-of it in the transistor read.
+The error column is the larger error of the two reads at each corner, and
+the specification allows 10 %. The model is slightly fast at most corners;
+the transistor read runs with trapezoidal integration since commit
+b4a6301, which moved it by up to 0.03 ns against the gear runs on
+738aee7. The five runs took 5.0 CPU-minutes in CI, about a minute each,
+most of it in the transistor read. With the leaves as schematics
+(`--schematic`, commit b4a6301) the errors were 1.6 to 5.1 %.
 
 Records
 -------

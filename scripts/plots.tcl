@@ -352,7 +352,7 @@ proc plots::main {arguments} {
             }
             lassign $arguments folder count table
             write $table [offset $folder $count]
-            puts [netlist [file join $folder [lindex [lsort [glob -type d -directory $folder *_sample_*]] 0]]]
+            puts [netlist [lindex [lsort [glob -type d -directory $folder *_sample_*]] 0]]
         }
         access {
             if {[llength $arguments] != 4} {

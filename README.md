@@ -46,104 +46,35 @@ Block diagram
 Results
 -------
 
-Two runs side by side:
+doc/datasheet.rst is the datasheet: ports, timing, every row per corner on
+the schematic, the extracted leaves and the model, the tester procedure,
+the layout figures and the plots. In short, from the CI run on a clean
+clone of commit cbc155f, with the four drawn leaves extracted (capacitance
+only) and the rest as schematics:
 
-- Extracted: the `signoff run` of signoff/tinyreadpath.toml that .ci/run
-  made on a clean clone of commit 95f3ae6, with the four drawn leaves
-  extracted (capacitance only) and the rest as schematics. These are the
-  figures that sign-off judges. The final CI run, on commit 44d995f (the
-  same decks with the cell guesses in one shared file), gave the same
-  values for every row of both configurations.
-- Schematic: `signoff sim signoff/tinyreadpath.toml access checkerboard
-  stability startup rin current headroom --schematic` on commit a94666d,
-  whose sizes are those of 95f3ae6 except for the trim DAC, which was then
-  the steering one (doc/failures/trim_dac_drawn_steps.rst); the current
-  bench then ran at reltol 1e-4. The leaf schematics carry no wire loads;
-  the estimated loads between the leaves in spice/sense_core.spice are in
-  both.
+| Row | Limit | Worst figure | Status |
+|---|---|---|---|
+| access_time | at most 2.5 ns | 1.937 ns at ss_cold, 100 C | met |
+| input_resistance | at most 1 kohm | 578 ohm at sf_hot | met |
+| pm_rgc, pm_other_loops | at least 50 deg | 72.2 and 52.3 deg at ff_hot | met |
+| startup | at most 1 us | 62.2 ns at sf_hot | met |
+| function_tt, checkerboard | 80 bits | 80 at every corner | met |
+| model_agreement | at most 10 % | 2.76 % at ff_hot | met |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | met |
+| flow_setup_slack, flow_hold_slack, flow_violations | at least 0, 0 | +0.016 ns, +0.075 ns, 0 | met |
+| selftrim_done, selftrim_code, selftrim_trim_timing (own) | 1, 4 to 6, 0 | 1, 5, 0 | met |
+| cell_read_current (own) | at least 12 uA | 12.76 uA at sf_hot | met |
+| offset_residual | at most 1.5 uA | 11.375 uA, 20 of 40 samples above | open |
+| supply_current | at most 400 uA | 510.8 uA at tt | open |
+| precharge_error (own) | at most 5 mV | 40.5 mV at fs_cold, 0 C | open |
+| saturation_margin (own) | at least 50 mV | no figure on the extracted cells; -22.8 mV at ff_hot from make headroom on the schematic | open |
+| access_time_stretch, bitline_swing (stretch) | 1.5 ns, 50 mV | 1.937 ns, 65.7 mV | missed, gate nothing |
 
-Both at the five corners of the specification (tt, ss_cold, ff_hot, sf_hot,
-fs_cold), access also at 0 C and 100 C at each. The worst value is given
-with its corner.
-
-| Row | Limit | Schematic | Extracted | Status |
-|---|---|---|---|---|
-| access_time (ns) | at most 2.5 | 1.718 at ss_cold, 100 C (1.367 to 1.718) | 1.928 at ss_cold, 100 C (1.440 to 1.928) | met |
-| access_time_stretch (ns) | at most 1.5 (stretch) | 1.718 | 1.928 | missed (8 of 10 extracted runs) |
-| bitline_swing (mV) | at most 50 (stretch) | 67.7 at ff_hot, 0 C (39.3 to 67.7) | 64.9 at ff_hot, 0 C (40.3 to 64.9) | missed |
-| precharge_error (mV), own row | at most 5 | 32.6 at fs_cold, 0 C (19.8 to 32.6) | 40.4 at fs_cold, 0 C (26.0 to 40.4) | open |
-| input_resistance (ohm) | at most 1000 | 516 at sf_hot (367 to 516) | 578 at sf_hot (413 to 578) | met |
-| pm_rgc (deg) | 50 to 180 | 73.9 at ff_hot (73.9 to 78.4) | 72.2 at ff_hot (72.2 to 76.5) | met |
-| pm_other_loops (deg) | 50 to 180 | 51.7 at ff_hot (51.7 to 55.7) | 52.3 at ff_hot (52.3 to 55.0) | met |
-| startup (ns) | at most 1000 | 53.2 at sf_hot (32.5 to 53.2) | 62.2 at sf_hot (39.5 to 62.2) | met |
-| function_tt (bits) | at least 80 | 80 at tt | 80 at tt | met |
-| checkerboard (bits) | at least 80 | 80 at every corner | 80 at every corner | met |
-| supply_current (uA) | at most 400 | 470.7 at tt | 503.6 at tt | open |
-| offset_untrimmed (uA) | reported | -9.0 to 9.0, sigma 3.8 (40 samples, commit ec45210) | -10.2 to 15.4, mean 2.1, sigma 5.1 (40 samples) | reported |
-| offset_residual (uA) | at most 1.5 | 4.5 (40 samples, commit ec45210) | 11.4 (sample 40), 20 of 40 above 1.5 | open |
-| saturation_margin (mV), own row | at least 50 | -22.8 at ff_hot (make headroom) | no figure (signoff/pending, tool:) | open |
-| saturation_margin_tt_extremes (mV), own row | at least 50 | -3.0 at tt, 1.08 V, 100 C (make headroom) | no figure | open |
-| input_resistance_drawn (ohm), signoff/sense_amp.toml | at most 1000 | | 579 at sf_hot (414 to 579, cdu alone, rin_cdu bench) | met |
-| logic_bench, logic_reset | at most 0 | | | met: 0 failures, 0 unknown outputs (Icarus, RTL and gates of trim_ctrl, column stand-in, commit 0e03dd3; doc/trim_ctrl.rst) |
-| model_agreement and flow rows | | | | not built yet |
-
-The schematic trim figures are from a 40-sample run on an earlier design
-(commit ec45210), before the latch, VZREF, DAC and layout changes; the trim
-bench was not run on the schematic for these sizes. Of the 40 extracted
-samples, 10 lie outside the DAC's range of about 3.2 uA on either side and
-end at code 0 or 15; the other 30 end within -1.4 to +0.6 uA at 1.2 V and
-27 C, and 12 of them miss 1.5 uA at a supply and temperature extreme. The
-saturation margins come from `make headroom` in the same CI run, on the
-schematic netlists, because the devices of an extracted cell are
-renumbered (signoff/pending); at the other corners they are 9.7 mV at
-sf_hot, 15.2 at ss_cold, 50.4 at fs_cold and 50.9 at tt.
-
-The drawn leaves pass DRC and LVS in signoff/sense_amp.toml (doc/layout.rst),
-and both planted faults are caught: the layout fault (a DAC drain on the
-wrong track) by LVS of trim_dac, the circuit fault (the P and N boosters
-without their compensation capacitors) by input_resistance (both in the CI
-run on 95f3ae6), which reached
-6.6 kohm at tt in a trial run of the patch on commit 55539b4.
-
-The open rows and the parts not built yet are listed in signoff/pending,
-each with its reason. doc/plots/read_tt.png shows reads of 0 and 1 at tt
-and 0 C, rin_tt.png the input impedance and rgc_loop_tt.png the RGC loop
-gain at tt, all with the drawn leaves extracted (signoff sim at tt on
-commit eeca1a8), and doc/plots/sense_amp_layout.png the four drawn leaves.
-
-Ports
------
-
-| Port | Direction | Function |
-|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V |
-| IBIAS | in | 10 uA bias current into the pin |
-| CLK | in | 250 MHz; high phase is the access, low phase is precharge and Z reset |
-| RST_N | in | asynchronous reset of the trim controller, active low |
-| WL[15:0] | in | word lines, driven by the row decoder of the cache |
-| COL[1:0], WE, TM, DIN | in | column address, write enable, test mode, write data; latched while CLK is high |
-| SAE | in | strobe from the timer, gated to the latch in reads and test reads only |
-| FUSE_IN[3:0] | in | fused trim code, static; the DAC takes it outside test mode |
-| SL, SLB | in | data held by the 112 lumped rows (bench only) |
-| DOUT | out | read data, held by the set-reset latch until the next strobe |
-| FUSE[3:0] | out | trim code found in test mode, to be blown into the fuses |
-| DONE | out | high from the end of the test-mode search until a falling edge of CLK sees TM low |
-
-COL, WE, TM and DIN pass through latches that are open while CLK is low and
-closed while it is high. They may change right after the rising edge of CLK;
-the benches change them 0.3 ns after it.
-
-Timing
-------
-
-At CLK rise, precharge ends, then the addressed mux input (read), the dummy
-pair (test mode) or the write select (write) turns on, and ZRST releases Z and
-ZB together with the mux: colctl gates the mux select, the dummy select and
-the Z reset with PRE_N itself. The strobe SAE comes from the bench 1.2 ns
-after CLK at every corner. At CLK fall every access input turns off, then
-precharge and the Z reset resume. The strobe delay comes from a charge
-budget (doc/charge_budget.rst): Z - ZB at the strobe against what the drawn
-latch needs to settle DOUT before the word line falls.
+The drawn leaves pass DRC and LVS in signoff/sense_amp.toml (SIGNOFF PASS),
+and all four planted faults are caught. signoff/pending lists every open
+row and part with its reason, and `signoff run` of
+signoff/tinyreadpath.toml ends SIGNOFF OPEN: this version is not signed
+off.
 
 Getting started
 ---------------
@@ -209,45 +140,40 @@ Layout of the repository
 CPU time
 --------
 
-The final CI run (clean clone of commit 44d995f, 8 cores) took 13.7
-minutes and 88.5 CPU-minutes (user and system time of the whole
-`.ci/run`), against the plan's 100 CPU-minutes. Each run is one ngspice
-thread; its time below is the wall time of its run folder, with eight runs
-at once.
+The CI run on a clean clone of commit cbc155f took 13.3 minutes on 8 cores
+and 93.0 CPU-minutes (user and system time of the whole `.ci/run`), against
+the plan's 100. Each run is one ngspice thread; its time below is the wall
+time of its run folder, with eight runs at once.
 
 | Bench | Runs | Plan (CPU-minutes) | Measured (CPU-minutes) | Longest run (minutes) |
 |---|---|---|---|---|
-| trim | 40 | 30 | 35.8 | 1.1 |
-| checkerboard | 5 | 15 | 21.2 | 4.5 (ff_hot) |
-| access | 10 | 10 | 12.5 | 1.4 |
-| stability | 5 | 10.5 with the three below | 7.0 | 3.6 (fs_cold) |
-| startup | 5 | | 3.7 | 0.7 |
-| rin | 5 | | 1.2 | 0.6 |
-| current | 1 | | 1.5 | 1.5 |
-| headroom (signoff run, no figure on the extracted cells) | 9 | | 1.1 | 0.2 |
+| trim | 40 | 30 | 34.3 | 1.2 |
+| checkerboard | 5 | 15 | 22.1 | 4.6 (ff_hot) |
+| access | 10 | 10 | 11.4 | 1.3 |
+| stability | 5 | 10.5 with the three below | 6.3 | 3.3 (fs_cold) |
+| startup | 5 | | 2.9 | 0.6 |
+| rin | 5 | | 1.1 | 0.6 |
+| current | 1 | | 2.0 | 2.0 |
+| headroom (signoff run, no figure on the extracted cells) | 9 | | 1.1 | 0.3 |
+| model | 5 | 7.5 | 5.0 | 1.0 |
+| selftrim | 1 | | 0.7 | 0.7 |
+| logic, flow | 2 | 4 | 0.2, 1.1 | 1.1 |
+| faults bitcell_access_length, cdu_booster_cap, trim_half_adds | 7 | 12 | about 2.5 (57, 53 and 17 s, builds included) | |
 | sense_amp: DRC, LVS, extraction, rin_cdu, its fault | | 4 | about 1 | |
-| fault cdu_booster_cap (rin at five corners) | 5 | 12 | about 3.5 (41 s for the five runs at once) | |
 | make all, Tcl tests, make headroom on the schematic | | | about 2 | |
 
-Every run is under the 8-minute cap. The run on commit 95f3ae6, whose
-decks differ only in where the cell guesses are written, took 90.3
-CPU-minutes and gave the same figures; the one before these changes
-(commit 9d95f32) took 121.6. Three changes brought it under the plan:
-starting guesses for the operating points of the stability, rin, headroom
-and trim benches, which had each spent 200 to 500 Newton iterations in
-gmin stepping; trim extremes that start a new transient without reading
-the netlist again; and brackets of 0.5 uA for the untrimmed point and the
-extremes (doc/ci_time.rst). The rows marked "about" are estimated from
-the wall times of their steps in the CI log, not measured per step. The
-wall times add up to a little more than the measured total, because a run
-also waits for a core. On this machine the same decks have varied by more than 10 %
-from run to run (108.2 to 128.4 CPU-minutes for nearly the same decks
-before these changes).
+Every run is under the 8-minute cap. trim_ctrl's cells cost about 30 % in
+every whole-circuit bench; the read benches got it back from trapezoidal
+integration with a looser truncation tolerance (doc/ci_time.rst). The rows
+marked "about" are estimated from the wall times of their steps, not
+measured per step. On this machine the same decks have varied by more than
+10 % from run to run.
 
 Known weaknesses
 ----------------
 
-Each of these is open, and the run that showed it is named.
+Each of these is open, and the run that showed it is named; the figures
+are from the CI run on cbc155f unless another run is given.
 
 - The trim residual is far from its row: 11.4 uA worst of 40 with the
   drawn leaves, because the untrimmed spread (sigma 5.1 uA) is much wider
@@ -255,27 +181,25 @@ Each of these is open, and the run that showed it is named.
   at code 0 or 15. Inside the range the search ends within -1.4 to
   +0.6 uA, but the flip point moves by up to 2.4 uA at the supply and
   temperature extremes, and at 1.08 V, 0 C a decision depends on the ones
-  before it by up to 1 uA (CI run on 95f3ae6;
-  doc/failures/trim_dac_drawn_steps.rst). The trim bench runs at reltol
-  1e-3 (doc/ci_time.rst).
-- The supply current is 504 uA at tt with the drawn leaves (471 uA on the
-  schematic) against 400 uA, after three recorded attempts
+  before it by up to 1 uA (doc/failures/trim_dac_drawn_steps.rst). The
+  trim bench runs at reltol 1e-3 (doc/ci_time.rst).
+- The supply current is 510.8 uA at tt with the drawn leaves (478.4 uA on
+  the schematic) against 400 uA, after three recorded attempts
   (doc/failures/supply_current.rst).
-- The bitlines are 26 to 40 mV from the clamp when the mux opens, because
+- The bitlines are 25 to 41 mV from the clamp when the mux opens, because
   the word line rises before the mux opens and the half-selected lines are
   not clamped (doc/failures/precharge_error_word_line.rst).
 - CDU devices leave saturation at ff_hot, sf_hot and ss_cold and at tt,
   100 C (make headroom, schematic), and signoff gives no saturation figure
   for the extracted cells (signoff/pending).
-- At ss_cold and 100 C the reads of 0 settle only 0.10 to 0.13 ns before
-  the word line falls, with the read benches at the matched part's fused
-  code 5 (signoff sim on the working tree over d1e2440;
-  doc/charge_budget.rst).
-- trim_ctrl draws 58 uA at tt in read mode, because its flops are clocked
-  every cycle while it is idle (current bench, same working tree).
+- At ss_cold and 100 C the slowest read, a 1 right after a write, settles
+  only 0.01 ns before the word line falls, with the read benches at the
+  matched part's fused code 5 (doc/charge_budget.rst).
 - The drawn cdu is large (56,500 um2) and every finger is its own extracted
   device, which more than doubles the time of every bench that holds it.
 - The setup and hold times of colctl's inputs are characterised on the
   schematic-level transistors only, outside CI (make setup-hold, on commit
   14557d2): setup at most 501 ps and hold at most -29 ps over ss_cold,
   ff_hot and tt (doc/setup_hold.rst).
+- On the schematic the self-trim search ends at code 7, where the row holds
+  the extracted matched part's code 5 (signoff sim --schematic on b4a6301).
