@@ -16,15 +16,15 @@ hold. The first column is the least of the reads of 1, the second the
 least in magnitude of the reads of 0; DOUT settling is counted from the
 word-line rise to the word line's fall.
 
-============= ============ ============ =================================
-Corner, temp  Reads of 1   Reads of 0   DOUT before the word line falls
-============= ============ ============ =================================
-tt, 0 C       +52.8 mV     -36.0 mV     0.45 ns (read of 0)
-ss_cold, 0 C  +23.2 mV     -13.1 mV     0.18 ns (read of 0)
-ss_cold, 100 C +16.8 mV    -7.2 mV      0.10 ns (read of 0)
-sf_hot, 0 C   +35.6 mV     -21.7 mV     0.26 ns (read of 0)
-sf_hot, 100 C +20.6 mV     -10.9 mV     0.20 ns (read of 0)
-============= ============ ============ =================================
+============== ============ ============ =================================
+Corner, temp   Reads of 1   Reads of 0   DOUT before the word line falls
+============== ============ ============ =================================
+tt, 0 C        +52.8 mV     -36.0 mV     0.45 ns (read of 0)
+ss_cold, 0 C   +23.2 mV     -13.1 mV     0.18 ns (read of 0)
+ss_cold, 100 C +16.8 mV     -7.2 mV      0.10 ns (read of 0)
+sf_hot, 0 C    +35.6 mV     -21.7 mV     0.26 ns (read of 0)
+sf_hot, 100 C  +20.6 mV     -10.9 mV     0.20 ns (read of 0)
+============== ============ ============ =================================
 
 The reads of 1 and 0 differ by a common +5 to +8 mV: the untrimmed
 systematic offset of the drawn CDU and DAC at mid-scale, which the trim

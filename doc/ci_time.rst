@@ -7,16 +7,16 @@ for one run. Its deck was cut to the first 24 ns (one cycle of precharge
 and five write cycles) and run at ss_cold on the schematic with ngspice's
 `rusage all`, with three largest steps and two tolerances:
 
-============================ ========== ============ ========== ===============
+============================ =========== ============ =========== ===============
 Options                      Time steps  Rejected     Newton      Transient (s)
                                                       iterations
-============================ ========== ============ ========== ===============
+============================ =========== ============ =========== ===============
 reltol 1e-4, step 20 ps       1812       235          5653        37.7
 reltol 1e-4, step 50 ps       1403       302          4782        32.7
 reltol 1e-4, step 200 ps      1281       350          4547        29.7
 reltol 1e-3, step 20 ps       1353       35           3976        32.8
 reltol 1e-3, step 200 ps      514        81           2010        11.2
-============================ ========== ============ ========== ===============
+============================ =========== ============ =========== ===============
 
 Every iteration costs about 6.7 ms, nearly all of it in the PSP device
 models of about 1,100 transistors (colctl's standard cells 302, the array
@@ -31,16 +31,16 @@ The access and checkerboard decks now use reltol 1e-3 and a 200 ps cap
 1e-4. The two settings were compared on the merged design with the drawn
 leaves extracted:
 
-=================================== ================= =================
+=================================== ================== ===================
 Run                                 reltol 1e-4, 20 ps reltol 1e-3, 200 ps
-=================================== ================= =================
+=================================== ================== ===================
 access, tt, 0 C: t_access_ns         1.6889            1.6806
 access, tt, 0 C: precharge_error_mv  38.21             37.17
 access, tt, 100 C                    same read missed  same read missed
 checkerboard, ss_cold: bits_correct  64               64
 checkerboard, ss_cold: minutes       11.3              4.9
 access, tt (2 runs): minutes         5.4               2.8
-=================================== ================= =================
+=================================== ================== ===================
 
 The access time moved by 0.5 %, and both settings read and missed the same
 bits (the misses came from the drawn latch's offset, fixed since:

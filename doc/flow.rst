@@ -79,7 +79,7 @@ Clock tree and colctl's own cells
 ---------------------------------
 
 colctl places its clock gates and output drivers by hand and marks them
-(* keep *). Left to the stock flow, the buffer removal deleted the delay
+``(* keep *)``. Left to the stock flow, the buffer removal deleted the delay
 buffer u_delay, the resizer changed gate sizes, the clock tree cloned
 u_pre_drv seven times and put a buf_16 on the precharge net, and every
 colctl output got a buf_2 after its sized driver. flow/keep.tcl reads the

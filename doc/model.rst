@@ -1,7 +1,7 @@
 Column model
 ============
 
-The column model (model/*.sv) is a timed real-number SystemVerilog model of
+The column model (``model/*.sv``) is a timed real-number SystemVerilog model of
 the column group that runs in Icarus. It follows one read from CLK to DOUT
 with a handful of equations, and takes every number in them from block runs
 at the corner in question. We use it for records that are too long for
@@ -40,8 +40,8 @@ the CDU has not yet put back:
   c - i_z;
 - C_Z dz/dt = i_z + i_dac + Z_OFFSET + offset and dzb/dt = -dz/dt while ZRST
   is low;
-- DOUT changes to sign(z - zb - LATCH_OFFSET) at DELAY_edge + LATCH_TAU
-  ln(10 mV / |z - zb - LATCH_OFFSET|) after SAEI rises, unless SAEI falls
+- DOUT changes to sign(z - zb - LATCH_OFFSET) at ``DELAY_edge + LATCH_TAU
+  ln(10 mV / |z - zb - LATCH_OFFSET|)`` after SAEI rises, unless SAEI falls
   first.
 
 The CDU and Z step at 5 ps and rest while precharge or the Z reset holds

@@ -23,10 +23,12 @@ one transistor and the fall passes an inverter and one transistor. The
 StrongARM outputs only fall, so a single-ended output cannot reach both
 edges through the same number of inverting stages.
 
-| Latch alone, ss_cold, 20 mV at 0.6 V | DOUT rise (ns) | DOUT fall (ns) |
-|---|---|---|
-| before | 0.305 | 0.396 |
-| after | 0.291 | 0.296 |
+==================================== ============== ==============
+Latch alone, ss_cold, 20 mV at 0.6 V DOUT rise (ns) DOUT fall (ns)
+==================================== ============== ==============
+before                               0.305          0.396
+after                                0.291          0.296
+==================================== ============== ==============
 
 With an ideal 50 ps SAE edge the figures are 0.303 and 0.393 ns before,
 and 0.282 and 0.288 ns after. At a 0.59 V common mode the new latch takes
