@@ -37,7 +37,7 @@ Run                                 reltol 1e-4, 20 ps reltol 1e-3, 200 ps
 access, tt, 0 C: t_access_ns         1.6889            1.6806
 access, tt, 0 C: precharge_error_mv  38.21             37.17
 access, tt, 100 C                    same read missed  same read missed
-checkerboard, ss_cold: bits_correct  64               64
+checkerboard, ss_cold: bits_correct  64                64
 checkerboard, ss_cold: minutes       11.3              4.9
 access, tt (2 runs): minutes         5.4               2.8
 =================================== ================== ===================
