@@ -118,8 +118,10 @@ DIN      126          63           86      -40          -29          -31
 ======== ============ ============ ======= ============ ============ =======
 
 A negative hold time means the input may change that long before CLK
-rises. trim_ctrl samples TM at the falling edge of CLK, so TM changed right
-after a rising edge reaches both blocks in the same cycle.
+rises. trim_ctrl samples TM at the falling edge of CLK. A TM raised right
+after a rising edge makes the next cycle a test read in colctl, and
+trim_ctrl starts its search at the falling edge before it, so the first
+trial code is set while ZRST holds Z.
 
 The access time is taken from the word line's rise through VDD/2 to DOUT
 through VDD/2. DOUT holds its value until the next strobe.
@@ -249,9 +251,9 @@ Tester procedure
 
 1. Power up. Ramp VDD to the test supply (1.2 V nominal) with IBIAS at
    10 uA, CLK low, RST_N low, TM low and every WL low. Wait 1 us after the
-   ramp ends; the clamp, the precharge rail and the Z reference settle
-   within 62.2 ns (sf_hot, extracted) of it at every corner. Pass: supply current within the
-   limit of the test program.
+   ramp ends. The clamp, the precharge rail and the Z reference settle
+   within 62.2 ns of it at every corner (sf_hot, extracted). Pass: supply
+   current within the limit of the test program.
 2. Reset. Hold RST_N low for at least 10 ns, then raise it while CLK is
    high. Pass: DONE low, FUSE[3:0] = 0.
 3. Normal reads before trim. With TM low and FUSE_IN at 8 (mid-scale), write
@@ -264,7 +266,7 @@ Tester procedure
    so a colder or slower test condition needs a longer high phase.
 5. Search. trim_ctrl starts at the first falling edge that sees TM high and
    decides one bit at each of the next four falling edges. Pass: DONE high
-   after the fifth falling edge (six clock cycles after TM), HALF low again.
+   from the fifth falling edge after TM rises, HALF low again.
 6. Read FUSE[3:0] with DONE high. Pass: a code from 1 to 14. A code of 0 or
    15 means the offset lies at or beyond the end of the DAC's range, and
    the residual is not bounded by the trim.
