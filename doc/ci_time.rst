@@ -196,3 +196,5 @@ logic and its flow, trim_ctrl in every whole-circuit bench and these
 options, took 93.0 CPU-minutes and 13.3 minutes on 8 cores (trim 34.3,
 checkerboard 22.1, access 11.4, stability 6.3, model 5.0 CPU-minutes by the
 wall times of their run folders; the README's CPU table has the rest).
+The final run, on commit a441b85, took 82.6 CPU-minutes and 11.8 minutes,
+with the same value for every row.

@@ -162,7 +162,10 @@ time of its run folder, with eight runs at once.
 | sense_amp: DRC, LVS, extraction, rin_cdu, its fault | | 4 | about 1 | |
 | make all, Tcl tests, make headroom on the schematic | | | about 2 | |
 
-Every run is under the 8-minute cap. trim_ctrl's cells cost about 30 % in
+The final run, on a clean clone of commit a441b85 (documentation and the
+plot scripts changed since), took 82.6 CPU-minutes in 11.8 minutes and gave
+the same value for every row. Every run is under the 8-minute cap.
+trim_ctrl's cells cost about 30 % in
 every whole-circuit bench; the read benches got it back from trapezoidal
 integration with a looser truncation tolerance (doc/ci_time.rst). The rows
 marked "about" are estimated from the wall times of their steps, not
