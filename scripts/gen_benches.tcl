@@ -385,7 +385,7 @@ set model_probes [list "let sel_n0 = v(xtop.sel_n0)" "let zrst = v(xtop.zrst)" "
     "let z = v(xtop.xcg.xcore.z)" "let zb = v(xtop.xcg.xcore.zb)"]
 set model_waveforms [string map [list "wrdata model_read.txt" "[join $model_probes "\n"]\nwrdata model_read.txt"] [waveforms model_read.txt]]
 append model_waveforms " sel_n0 zrst saei z zb"
-# The model's side of the comparison (benches/model_read.sv) holds TRIM at 8
+# The model's side of the comparison (benches/model/read.sv) holds TRIM at 8
 write_read_deck model_read $cycles $read_levels $model_waveforms 8 "mid-scale code 8, as the model's reads hold TRIM"
 
 # selftrim: test reads on the dummy pair until trim_ctrl has searched, one
