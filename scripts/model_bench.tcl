@@ -70,7 +70,7 @@ if {[catch {
         "`define WORD_DELAY [format %.6g [dict get $bench WORD_DELAY]]" \
         "`define STROBE_DELAY [format %.6g [dict get $bench STROBE_DELAY]]"] "\n"]
     if {[catch {exec iverilog -g2012 -I . -o model_read.vvp {*}[lsort [glob $root/model/*.sv]] \
-        $root/benches/model/read.sv >& iverilog.log} message]} {
+        $root/benches/model/read_cycles.sv $root/benches/model/read.sv >& iverilog.log} message]} {
         error "iverilog failed: $message (see iverilog.log)"
     }
     if {[catch {exec vvp -n model_read.vvp > model.log 2>@1} message]} {

@@ -63,7 +63,7 @@ if {[catch {
 
     header [file join $output access] [dict remove $all READ_CURRENT] $timing
     set text [simulate [file join $output access] access_record \
-        [concat $models [list $root/benches/model/access_record.sv]]]
+        [concat $models [list $root/benches/model/read_cycles.sv $root/benches/model/access_record.sv]]]
     if {[regexp -line {^wrong .*$} $text line]} {
         puts "model read failed: $line"
     }

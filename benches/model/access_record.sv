@@ -3,16 +3,18 @@
 `include "parameters.svh"
 module access_record;
 
-    localparam real PERIOD = 4.0;
-    localparam real START  = 4.0;
-    localparam int  POINTS = 15;
+    localparam int         POINTS = 15;
+    // a read of 1 to set DOUT, then a 0 and a 1
+    localparam logic [2:0] EXPECTED = 3'b101;
 
-    logic        clock = 1'b0, strobe = 1'b0;
-    logic [15:0] word = 16'h0;
+    logic        clock, strobe;
+    logic [15:0] word;
     logic [POINTS-1:0] dout;
     real         word_rise;
     int          read_index;
-    logic        expected [3] = '{1'b1, 1'b0, 1'b1};
+
+    read_cycles #(.READS(3), .VALUES(EXPECTED), .WORD_DELAY(`WORD_DELAY), .STROBE_DELAY(`STROBE_DELAY))
+        cycles (.clock, .strobe, .word, .read_index, .word_rise);
 
     // one column a cell current, 2 to 30 uA
     for (genvar point = 0; point < POINTS; point++) begin : g_current
@@ -32,33 +34,8 @@ module access_record;
                          $realtime - word_rise);
 
         always @(negedge word[0] or negedge word[1])
-            if (read_index > 0 && dout[point] !== expected[read_index])
+            if (read_index > 0 && dout[point] !== EXPECTED[read_index])
                 $display("wrong %.1f %0d %0d", 2.0 * (point + 1), read_index, dout[point]);
-    end
-
-    // a read of 1 to set DOUT, then a 0 and a 1, timed as the model bench
-    initial begin
-        foreach (expected[index]) begin
-            #(START + index * PERIOD - $realtime);
-            fork
-                begin
-                    #0.2 clock = 1'b1;
-                    #(PERIOD / 2) clock = 1'b0;
-                end
-                begin
-                    #(0.2 + `WORD_DELAY) word[expected[index] ? 0 : 1] = 1'b1;
-                    word_rise = $realtime;
-                    read_index = index;
-                    #(PERIOD / 2) word = 16'h0;
-                end
-                begin
-                    #(0.2 + `STROBE_DELAY) strobe = 1'b1;
-                    #(PERIOD / 2 - `STROBE_DELAY) strobe = 1'b0;
-                end
-            join
-        end
-        #(PERIOD);
-        $finish;
     end
 
 endmodule
