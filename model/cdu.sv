@@ -28,16 +28,6 @@ module cdu #(
     real blb_charge [4];
     real input_current, restored, copy, opened;
 
-    initial begin
-        current = 0.0;
-        copy = 0.0;
-        opened = 0.0;
-        for (int column = 0; column < 4; column++) begin
-            bl_charge[column]  = 0.0;
-            blb_charge[column] = 0.0;
-        end
-    end
-
     always @(negedge SEL_N[0] or negedge SEL_N[1] or negedge SEL_N[2] or negedge SEL_N[3] or negedge TSEL_N)
         opened = $realtime;
 
