@@ -364,12 +364,22 @@ proc model::window {table name from to {step 20e-12}} {
     return [list $times $values]
 }
 
-# Parameters from the CDU deck's waveforms, as a dict of the model's names
-proc model::cdu_parameters {path vdd gain step half_step} {
+# Read current of the cell held at VPRE in the CDU deck, taken at 1 ns,
+# before the first cycle
+proc model::cell_current {table} {
+    set current [measure::value_at [measure::column $table time] [measure::column $table cell] 1e-9]
+    if {$current < 1e-6} {
+        error "model: the cell at the clamp level draws [format %.3g $current] A, so it did not hold its state"
+    }
+    return $current
+}
+
+# Parameters from the CDU deck's waveforms (a table of measure::read_table),
+# as a dict of the model's names
+proc model::cdu_parameters {table vdd gain step half_step} {
     variable cycles
     variable inject
     variable period
-    set table [measure::read_table $path]
     set half [expr {$vdd / 2.0}]
     set times [measure::column $table time]
     set difference [lmap z [measure::column $table z] zb [measure::column $table zb] {expr {$z - $zb}}]
@@ -419,7 +429,7 @@ proc model::cdu_parameters {path vdd gain step half_step} {
     foreach at $sample_times value $zero_values {
         lappend values [expr {[measure::value_at $times $difference [expr {$at + $shift}]] - $value}]
     }
-    set cell [measure::value_at $times [measure::column $table cell] [expr {[dict get $read0 clock] + 1e-9}]]
+    set cell [cell_current $table]
     set scale [expr {4.0 * $gain * $cell / $capacitance}]
     lassign [fit_response $sample_times $values [dict get $read0 word] [dict get $read0 precharge_off] \
         [dict get $read0 open] $release $scale] input_delay input_tau mirror_tau fit_error

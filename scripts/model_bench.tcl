@@ -42,16 +42,13 @@ if {[catch {
     write_file cdu.sp [model::cdu_deck $root $header $netlist]
     run_ngspice cdu.sp
     set table [measure::read_table cdu.txt]
-    set current [measure::value_at [measure::column $table time] [measure::column $table cell] 1e-9]
-    if {$current < 1e-6} {
-        error "the cell at the clamp level draws [format %.3g $current] A, so it did not hold its state"
-    }
+    set current [model::cell_current $table]
 
     write_file gain.sp [model::gain_deck $root $header $netlist $vdd $current]
     set log [run_ngspice gain.sp]
     set gain [model::gain $log $current]
     lassign [model::dac_steps $log] step half_step
-    lassign [model::cdu_parameters cdu.txt $vdd $gain $step $half_step] parameters bench
+    lassign [model::cdu_parameters $table $vdd $gain $step $half_step] parameters bench
 
     # latch at the Z capacitance and the common mode of Z at the strobe
     write_file latch.sp [model::latch_deck $root $header $netlist $vdd \

@@ -141,6 +141,14 @@ test compare-value {a read with the other value fails} -body {
     model::compare [dict create 1 {0 1.5}] {{8e-9 1 1.5e-9}}
 } -returnCodes error -result {model: read 1 gave DOUT 0 in the model, 1 expected}
 
+test cell-current {the cell current at 1 ns, before the first cycle} -body {
+    model::cell_current [dict create time {0 1e-9 2e-9} cell {21e-6 22e-6 5e-6}]
+} -result 2.2e-5
+
+test cell-current-flipped {a cell that draws no current fails} -body {
+    model::cell_current [dict create time {0 1e-9 2e-9} cell {1e-8 1e-8 1e-8}]
+} -returnCodes error -match glob -result {model: the cell at the clamp level draws 1e-08 A*}
+
 test parameters-of-log {parameters of a model bench log} -body {
     model::parameters_of_log "parameter READ_CURRENT 2.2e-05\nparameter GAIN 0.438\nfit error 1.6 mV\nparameter DAC_STEP 1.47e-07\nparameter LATCH_TAU 0.039"
 } -result {READ_CURRENT 2.2e-05 GAIN 0.438 DAC_STEP 1.47e-07 LATCH_TAU 0.039}
