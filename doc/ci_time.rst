@@ -198,3 +198,6 @@ checkerboard 22.1, access 11.4, stability 6.3, model 5.0 CPU-minutes by the
 wall times of their run folders; the README's CPU table has the rest).
 The final run, on commit a441b85, took 82.6 CPU-minutes and 11.8 minutes,
 with the same value for every row.
+The last, on commit e153ffc, took 95.2 CPU-minutes and 13.7 minutes, with
+the same values except cell_read_current (12.75 against 12.756 uA), whose
+cell current the model bench now takes once, at 1 ns.

@@ -148,7 +148,8 @@ Three sets of figures are given:
 - Extracted: `signoff run signoff/tinyreadpath.toml` in the CI run on a
   clean clone of commit cbc155f, with the four drawn leaves simulated as
   their capacitance-only extraction and the rest as schematics. These are
-  the figures that sign-off judges.
+  the figures that sign-off judges. The final CI run, on commit e153ffc,
+  gave the same values except the cell read current at sf_hot, 12.75 uA.
 - Schematic: `signoff sim signoff/tinyreadpath.toml access checkerboard
   current stability startup rin selftrim model --schematic` on commit
   b4a6301, whose circuits and decks are those of cbc155f. The trim bench was

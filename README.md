@@ -70,6 +70,10 @@ only) and the rest as schematics:
 | saturation_margin (own) | at least 50 mV | no figure on the extracted cells; -22.8 mV at ff_hot from make headroom on the schematic | open |
 | access_time_stretch, bitline_swing (stretch) | 1.5 ns, 50 mV | 1.937 ns, 65.7 mV | missed, gate nothing |
 
+The final CI run, on a clean clone of commit e153ffc, gave the same value
+for every row except cell_read_current, 12.75 uA, whose cell current the
+model bench now takes once, before the first cycle.
+
 The drawn leaves pass DRC and LVS in signoff/sense_amp.toml (SIGNOFF PASS),
 and all four planted faults are caught. signoff/pending lists every open
 row and part with its reason, and `signoff run` of
@@ -140,37 +144,35 @@ Layout of the repository
 CPU time
 --------
 
-The CI run on a clean clone of commit cbc155f took 13.3 minutes on 8 cores
-and 93.0 CPU-minutes (user and system time of the whole `.ci/run`), against
-the plan's 100. Each run is one ngspice thread; its time below is the wall
-time of its run folder, with eight runs at once.
+The final CI run, on a clean clone of commit e153ffc, took 13.7 minutes on
+8 cores and 95.2 CPU-minutes (user and system time of the whole
+`.ci/run`), against the plan's 100. Each run is one ngspice thread; its
+time below is the wall time of its run folder, with eight runs at once.
 
 | Bench | Runs | Plan (CPU-minutes) | Measured (CPU-minutes) | Longest run (minutes) |
 |---|---|---|---|---|
-| trim | 40 | 30 | 34.3 | 1.2 |
-| checkerboard | 5 | 15 | 22.1 | 4.6 (ff_hot) |
-| access | 10 | 10 | 11.4 | 1.3 |
-| stability | 5 | 10.5 with the three below | 6.3 | 3.3 (fs_cold) |
-| startup | 5 | | 2.9 | 0.6 |
+| trim | 40 | 30 | 33.5 | 1.1 |
+| checkerboard | 5 | 15 | 24.8 | 5.1 (sf_hot) |
+| access | 10 | 10 | 9.8 | 1.1 |
+| stability | 5 | 10.5 with the three below | 6.1 | 3.1 (fs_cold) |
+| startup | 5 | | 3.3 | 0.7 |
 | rin | 5 | | 1.1 | 0.6 |
-| current | 1 | | 2.0 | 2.0 |
+| current | 1 | | 2.2 | 2.2 |
 | headroom (signoff run, no figure on the extracted cells) | 9 | | 1.1 | 0.3 |
-| model | 5 | 7.5 | 5.0 | 1.0 |
-| selftrim | 1 | | 0.7 | 0.7 |
-| logic, flow | 2 | 4 | 0.2, 1.1 | 1.1 |
-| faults bitcell_access_length, cdu_booster_cap, trim_half_adds | 7 | 12 | about 2.5 (57, 53 and 17 s, builds included) | |
+| model | 5 | 7.5 | 6.0 | 1.3 (ff_hot) |
+| selftrim | 1 | | 0.8 | 0.8 |
+| logic, flow | 2 | 4 | 0.3, 1.4 | 1.4 |
+| faults bitcell_access_length, cdu_booster_cap, trim_half_adds | 7 | 12 | about 2.5 (61, 58 and 19 s, builds included) | |
 | sense_amp: DRC, LVS, extraction, rin_cdu, its fault | | 4 | about 1 | |
 | make all, Tcl tests, make headroom on the schematic | | | about 2 | |
 
-The final run, on a clean clone of commit a441b85 (documentation and the
-plot scripts changed since), took 82.6 CPU-minutes in 11.8 minutes and gave
-the same value for every row. Every run is under the 8-minute cap.
-trim_ctrl's cells cost about 30 % in
-every whole-circuit bench; the read benches got it back from trapezoidal
-integration with a looser truncation tolerance (doc/ci_time.rst). The rows
-marked "about" are estimated from the wall times of their steps, not
-measured per step. On this machine the same decks have varied by more than
-10 % from run to run.
+Every run is under the 8-minute cap. The runs on commits cbc155f and
+a441b85 took 93.0 and 82.6 CPU-minutes with the same figures; on this
+machine the same decks vary by more than 10 % from run to run. trim_ctrl's
+cells cost about 30 % in every whole-circuit bench; the read benches got it
+back from trapezoidal integration with a looser truncation tolerance
+(doc/ci_time.rst). The rows marked "about" are estimated from the wall
+times of their steps, not measured per step.
 
 Known weaknesses
 ----------------
