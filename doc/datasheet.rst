@@ -52,7 +52,9 @@ VDD, VSS     supply    1.08 to 1.32 V
 IBIAS        in        10 uA into the pin
 CLK          in        250 MHz; the high phase is the access, the low phase precharge
                        and Z reset
-RST_N        in        Asynchronous reset of trim_ctrl, active low
+RST_N        in        Asynchronous reset of trim_ctrl, active low. Hold RST_N low
+                       while the supply ramps and release it before the first read;
+                       until then trim_ctrl can drive a code other than FUSE_IN
 WL[15:0]     in        Word lines from the row decoder
 COL[1:0]     in        Column address, latched at the rising edge of CLK
 WE           in        Write enable, latched at the rising edge
@@ -160,28 +162,28 @@ Three sets of figures are given:
 The read benches hold the fuses at the matched part's code 5, except the
 model bench's read, which keeps mid-scale 8 as the model does.
 
-================== ========= ========= ========= ========= ========= ============
-Row                tt        ss_cold   ff_hot    sf_hot    fs_cold   Limit
-================== ========= ========= ========= ========= ========= ============
-Access (ns), E     1.625     1.937     1.498     1.839     1.760     at most 2.5
-Access (ns), S     1.496     1.784     1.400     1.645     1.578
-Bitline swing, E   57.1      50.6      65.7      50.3      59.3      50 (stretch)
-Bitline swing, S   57.0      49.7      71.4      49.4      60.1
-Precharge err., E  35.1      36.3      36.2      31.2      40.5      at most 5
-Precharge err., S  28.7      30.2      27.9      24.8      35.2
-Rin (ohm), E       440       434       542       578       413       at most 1000
-Rin (ohm), S       390       385       493       516       367
-PM RGC (deg), E    73.9      76.5      72.2      75.0      73.9      50 to 180
-PM RGC (deg), S    76.0      78.4      73.9      76.9      76.1
-PM other (deg), E  52.5      55.0      52.3      54.3      54.1      50 to 180
-PM other (deg), S  52.2      55.7      51.7      54.1      54.3
-Start-up (ns), E   46.5      50.5      55.2      62.2      39.5      at most 1000
-Start-up (ns), S   38.2      42.5      46.2      53.2      32.5
-Checkerboard, E    80        80        80        80        80        at least 80
-Checkerboard, S    80        80        80        80        80
-Model error (%), E 1.39      0.67      2.76      1.89      2.09      at most 10
-Model error (%), S 2.86      2.92      4.94      5.14      1.55
-================== ========= ========= ========= ========= ========= ============
+============================ ========= ========= ========= ========= ========= ============
+Row                          tt        ss_cold   ff_hot    sf_hot    fs_cold   Limit
+============================ ========= ========= ========= ========= ========= ============
+Access (ns), E               1.625     1.937     1.498     1.839     1.760     at most 2.5
+Access (ns), S               1.496     1.784     1.400     1.645     1.578
+Bitline swing, E             57.1      50.6      65.7      50.3      59.3      50 (stretch)
+Bitline swing, S             57.0      49.7      71.4      49.4      60.1
+Precharge err., E            35.1      36.3      36.2      31.2      40.5      at most 5
+Precharge err., S            28.7      30.2      27.9      24.8      35.2
+Rin (ohm), E                 440       434       542       578       413       at most 1000
+Rin (ohm), S                 390       385       493       516       367
+PM RGC (deg), E              73.9      76.5      72.2      75.0      73.9      50 to 180
+PM RGC (deg), S              76.0      78.4      73.9      76.9      76.1
+PM other (deg), E            52.5      55.0      52.3      54.3      54.1      50 to 180
+PM other (deg), S            52.2      55.7      51.7      54.1      54.3
+Start-up, 1 us ramp (ns), E  46.5      50.5      55.2      62.2      39.5      at most 1000
+Start-up, 1 us ramp (ns), S  38.2      42.5      46.2      53.2      32.5
+Checkerboard, E              80        80        80        80        80        at least 80
+Checkerboard, S              80        80        80        80        80
+Model error (%), E           1.39      0.67      2.76      1.89      2.09      at most 10
+Model error (%), S           2.86      2.92      4.94      5.14      1.55
+============================ ========= ========= ========= ========= ========= ============
 
 E is extracted and S schematic. Access, bitline swing and precharge error
 are the worse of 0 and 100 C (mV for both); the access table above has
@@ -252,9 +254,11 @@ Tester procedure
 
 1. Power up. Ramp VDD to the test supply (1.2 V nominal) with IBIAS at
    10 uA, CLK low, RST_N low, TM low and every WL low. Wait 1 us after the
-   ramp ends. The clamp, the precharge rail and the Z reference settle
-   within 62.2 ns of it at every corner (sf_hot, extracted). Pass: supply
-   current within the limit of the test program.
+   ramp ends. After a 1 us supply ramp the clamp, the precharge rail and
+   the Z reference settle within 62.2 ns of its end at every corner
+   (sf_hot, extracted); a faster ramp leaves more of the settling after
+   its end, within the 1 us wait. Pass: supply current within the limit of
+   the test program.
 2. Reset. Hold RST_N low for at least 10 ns, then raise it while CLK is
    high. Pass: DONE low, FUSE[3:0] = 0.
 3. Normal reads before trim. With TM low and FUSE_IN at 8 (mid-scale), write
@@ -274,7 +278,9 @@ Tester procedure
 7. Leave test mode: drop TM after a rising edge. At the next falling edge
    trim_ctrl returns to idle and DONE falls; FUSE keeps the code.
 8. Blow the fuses with the code from FUSE, and drive FUSE_IN from them.
-   With TM low, TRIM follows FUSE_IN and HALF is low.
+   With TM low, TRIM follows FUSE_IN and HALF is low. Hold RST_N low while
+   the supply ramps and release it before the first read; until then
+   trim_ctrl can drive a code other than FUSE_IN.
 9. Check normal reads at the fused code: checkerboard and inverse on each
    column at 250 MHz, at the supply and temperature of the test program.
    Pass: every bit read correctly.

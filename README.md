@@ -57,7 +57,7 @@ only) and the rest as schematics:
 | access_time | at most 2.5 ns | 1.937 ns at ss_cold, 100 C | met |
 | input_resistance | at most 1 kohm | 578 ohm at sf_hot | met |
 | pm_rgc, pm_other_loops | at least 50 deg | 72.2 and 52.3 deg at ff_hot | met |
-| startup | at most 1 us | 62.2 ns at sf_hot | met |
+| startup | at most 1 us | 62.2 ns at sf_hot, after a 1 us ramp | met |
 | function_tt, checkerboard | 80 bits | 80 at every corner | met |
 | model_agreement | at most 10 % | 2.76 % at ff_hot | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | met |
