@@ -3,10 +3,10 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES   := bitcell rowload precharge write_driver colmux dummy_pair cdu trim_dac sa_latch
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := benches/access.sp benches/checkerboard.sp benches/current.sp benches/solid_read.sp \
+BENCHES  := benches/access.sp benches/read_history.sp benches/op_point.sp benches/checkerboard.sp benches/current.sp benches/solid_read.sp \
 	benches/model_read.sp benches/selftrim.sp
 
-.PHONY: all netlists generated test test-tcl headroom trim-precise crossings solid-read signoff read plots model-records setup-hold clean
+.PHONY: all netlists generated test test-tcl headroom trim-precise crossings solid-read signoff read plots model-records setup-hold guesses clean
 all: netlists logic generated layout
 
 include mk/logic.mk
@@ -62,6 +62,7 @@ test-tcl: test-logic test-layout
 	tclsh tests/setup_hold.test
 	tclsh tests/plots.test
 	tclsh tests/selftrim.test
+	tclsh tests/guesses.test
 
 signoff: all
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
@@ -99,6 +100,18 @@ model-records: all
 	@rm -rf build/model_records; mkdir -p build/model_records
 	-signoff sim signoff/tinyreadpath.toml model --corner tt --out build/model_records/sim -j 1
 	tclsh scripts/model_records.tcl build/model_records/sim/spec/model/tt build/model_records
+
+# Starting guesses of the whole-circuit benches (benches/op_guesses.spice,
+# committed) from the op_point deck at 1.2 V and 1.08 V. Run it after a
+# change that moves the operating point; stale guesses still converge, only
+# slower.
+GUESS_RUNS := build/guesses
+guesses: all
+	@rm -rf $(GUESS_RUNS)
+	signoff sim signoff/tinyreadpath.toml op_point --corner tt --out $(GUESS_RUNS)/tt
+	signoff sim signoff/tinyreadpath.toml op_point --corner fs_cold --out $(GUESS_RUNS)/fs_cold
+	tclsh scripts/gen_guesses.tcl $(GUESS_RUNS)/tt/spec/op_point/tt/op_point.raw \
+		$(GUESS_RUNS)/fs_cold/spec/op_point/fs_cold/op_point.raw
 
 # a read at the typical corner
 # (signoff sim exits 1 when a row such as precharge_error is missed; the

@@ -328,3 +328,23 @@ extracted leaves.
        change with the code, and codes still change while ZRST holds Z
        (R13).
      - trim (search in test mode)
+
+A later whole-circuit bench read values after reads of the same value, and
+found one more case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R51
+     - At ss_cold and 100 C a read of 1 after a 1 reached the strobe with
+       4.5 mV, a third of a 1 after a 0.
+     - blocks
+     - Latch reset devices 1 um instead of 0.3 um
+       (doc/failures/latch_reset_memory.rst).
+     - read_after_read (own row)

@@ -249,6 +249,34 @@ proc measure::held_cells {log vdd} {
     return $result
 }
 
+# First strobe rise inside a read window
+proc measure::strobe_in {strobes window} {
+    lassign $window start end
+    foreach crossing $strobes {
+        if {$crossing > $start && $crossing <= $end} {
+            return $crossing
+        }
+    }
+    error "measure: no strobe in the read at [format %.3g $start] s"
+}
+
+# Z - ZB where the strobe rises through VDD/2 in every read, with the bit that
+# the read leaves on DOUT. Returns a list of {start expected bit millivolts}.
+proc measure::strobe_differences {table vdd} {
+    set times [column $table time]
+    set z [column $table z]
+    set zb [column $table zb]
+    set strobes [crossings $times [column $table saei] [expr {$vdd / 2.0}] rise]
+    set result {}
+    foreach window [read_windows $table $vdd] {
+        lassign $window start end expected
+        set strobe [strobe_in $strobes $window]
+        set difference [expr {[value_at $times $z $strobe] - [value_at $times $zb $strobe]}]
+        lappend result [list $start $expected [read_bit $table $vdd $window] [expr {$difference * 1e3}]]
+    }
+    return $result
+}
+
 # Precharge error of every read: where the column-0 select falls through
 # VDD/2, the largest distance of the given bitlines from the clamp level. The
 # clamp level is the CDU input on the side that carries no cell current (dl in
@@ -263,16 +291,7 @@ proc measure::precharge_errors {table vdd lines} {
     set result {}
     foreach window [read_windows $table $vdd] {
         lassign $window start end expected
-        set strobe ""
-        foreach crossing $strobes {
-            if {$crossing > $start && $crossing <= $end} {
-                set strobe $crossing
-                break
-            }
-        }
-        if {$strobe eq ""} {
-            error "measure: no strobe in the read at [format %.3g $start] s"
-        }
+        set strobe [strobe_in $strobes $window]
         if {[value_at $times $select $strobe] > $half} {
             error "measure: column 0 is not selected at the strobe of the read at [format %.3g $start] s"
         }

@@ -156,12 +156,12 @@ xinv y a vddb vss sg13g2_inv_1
 xwire a vss cparasitic c=10f
 .ends
 }]
-    # ngspice's default reltol, as in the read benches: the same codes as at
-    # 1e-4 in 8 of 8 samples, flip points within 0.5 uA, in half the time
-    # (doc/ci_time.rst); TRIM_PRECISE=1 (make trim-precise) keeps the
-    # project's reltol 1e-4 and a 25 ps step
+    # ngspice's default reltol and the read benches' trapezoidal integration
+    # (doc/ci_time.rst): each found the same codes as the setting before it
+    # in 8 of 8 samples, in less time; TRIM_PRECISE=1 (make trim-precise)
+    # keeps the project's reltol 1e-4, gear and a 25 ps step
     if {![precise]} {
-        lappend lines ".options reltol=1e-3"
+        lappend lines ".options reltol=1e-3 method=trap trtol=14"
     }
     lappend lines ".[tran]"
     lappend lines ".control" "set num_threads=1"

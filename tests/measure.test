@@ -239,6 +239,67 @@ test precharge-closed-at-strobe {a select that is off at the strobe fails} -body
     measure::worst_precharge_error_mv $table $vdd {bl blb}
 } -returnCodes error -match glob -result {*not selected at the strobe*}
 
+# Z - ZB of each read is diff_mv from 1.0 to 1.6 ns after the word line and
+# five times that by 2.0 ns; the strobe crosses VDD/2 at 1.4 ns. DOUT takes
+# the given bit at 1.8 ns.
+proc write_strobe {path reads} {
+    set rows {}
+    set dout 0.0
+    set index 0
+    foreach read $reads {
+        lassign $read expected diff_mv bit
+        set start [expr {1e-9 + 4e-9 * $index}]
+        set exp [expr {$expected * 1.2}]
+        set half [expr {$diff_mv * 0.5e-3}]
+        set level [expr {$bit * 1.2}]
+        foreach {offset wl saei spread out} [list \
+                -0.5 0.0 0.0 0.0 $dout \
+                0.0 0.0 0.0 0.0 $dout \
+                0.1 1.2 0.0 0.0 $dout \
+                1.0 1.2 0.0 $half $dout \
+                1.35 1.2 0.0 $half $dout \
+                1.45 1.2 1.2 $half $dout \
+                1.6 1.2 1.2 $half $dout \
+                1.8 1.2 1.2 [expr {3 * $half}] $level \
+                2.0 1.2 1.2 [expr {5 * $half}] $level \
+                2.1 0.0 0.0 0.0 $level] {
+            lappend rows [list [expr {$start + $offset * 1e-9}] $wl 1.2 $exp $out $saei \
+                [expr {0.6 + $spread}] [expr {0.6 - $spread}]]
+        }
+        set dout $level
+        incr index
+    }
+    set channel [open $path w]
+    puts $channel " time wl reading expected dout saei z zb"
+    foreach row $rows {
+        puts $channel " [join $row { }]"
+    }
+    close $channel
+    return $path
+}
+
+test strobe-known {Z - ZB at the strobe, with its sign, and the bit of each read} -body {
+    set path [write_strobe [makeFile {} strobe1.txt] {{1 6.5 1} {0 -12 0} {1 3 0}}]
+    lmap read [measure::strobe_differences [measure::read_table $path] $vdd] {
+        lassign $read start expected bit millivolts
+        format "%.2f %d %d %.2f" [expr {$start * 1e9}] $expected $bit $millivolts
+    }
+} -result {{1.05 1 1 6.50} {5.05 0 0 -12.00} {9.05 1 0 3.00}}
+
+test strobe-missing {a read without a strobe fails} -body {
+    set path [write_strobe [makeFile {} strobe2.txt] {{1 6.5 1} {0 -12 0}}]
+    set table [measure::read_table $path]
+    dict set table saei [lmap value [dict get $table saei] {expr {0.0}}]
+    measure::strobe_differences $table $vdd
+} -returnCodes error -match glob -result {*no strobe in the read*}
+
+test strobe-no-zb {a table without ZB fails} -body {
+    set path [write_strobe [makeFile {} strobe3.txt] {{1 6.5 1}}]
+    set table [measure::read_table $path]
+    dict unset table zb
+    measure::strobe_differences $table $vdd
+} -returnCodes error -match glob -result {*no column 'zb'*}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 if {$failed} {

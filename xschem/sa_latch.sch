@@ -54,14 +54,14 @@ C {devices/lab_pin.sym} 1020 270 0 1 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l26 lab=OUTM}
 C {devices/lab_pin.sym} 1020 330 0 1 {name=l27 lab=OUTP}
 C {devices/lab_pin.sym} 1020 300 0 1 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=M7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {W 0.3u: reset within 1 ns, small load} 1560 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 300 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W 1u: OUTM, and XP through M3, back at their reset level before the next strobe at ss_cold, so no decision leans on the last} 1560 230 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1520 270 0 1 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 1480 300 0 0 {name=l30 lab=SAE}
 C {devices/lab_pin.sym} 1520 330 0 1 {name=l31 lab=OUTM}
 C {devices/lab_pin.sym} 1520 300 0 1 {name=l32 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {W 0.3u: matches M7} 60 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W 1u: matches M7} 60 530 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l34 lab=SAE}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l35 lab=OUTP}
