@@ -3,7 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES   := bitcell rowload precharge write_driver colmux dummy_pair cdu trim_dac sa_latch
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := benches/access.sp benches/read_history.sp benches/op_point.sp benches/checkerboard.sp benches/current.sp benches/solid_read.sp \
+BENCHES  := benches/access.sp benches/op_point.sp benches/checkerboard.sp benches/current.sp benches/solid_read.sp \
 	benches/model_read.sp benches/selftrim.sp
 
 .PHONY: all netlists generated test test-tcl headroom trim-precise crossings solid-read signoff read plots model-records setup-hold guesses clean

@@ -131,6 +131,24 @@ proc measure::read_windows {table vdd} {
     return $windows
 }
 
+# Read windows of column 0 alone: the column0 flag is high at the word line's
+# rise. Its bitlines are the ones measured; the other columns' reads leave
+# them half-selected.
+proc measure::column0_windows {table vdd} {
+    set times [column $table time]
+    set flag [column $table column0]
+    set windows {}
+    foreach window [read_windows $table $vdd] {
+        if {[value_at $times $flag [lindex $window 0]] > $vdd / 2.0} {
+            lappend windows $window
+        }
+    }
+    if {![llength $windows]} {
+        error "measure: no read of column 0 found"
+    }
+    return $windows
+}
+
 # DOUT level that a read leaves, as 0 or 1. The set-reset latch holds DOUT
 # until the next strobe, so it is taken where the next word line rises (or at
 # the end of the run): a decision that resolves after the word line falls
@@ -183,15 +201,15 @@ proc measure::worst_access_ns {table vdd} {
     return [expr {$worst * 1e9}]
 }
 
-# Largest excursion of the given lines inside any read window, in mV. The
-# reference is taken where the word line starts to rise (10% of VDD), before
-# the cell has drawn any charge.
+# Largest excursion of the given lines inside any read window of column 0, in
+# mV. The reference is taken where the word line starts to rise (10% of VDD),
+# before the cell has drawn any charge.
 proc measure::swing_mv {table vdd lines} {
     set times [column $table time]
     set wordline [column $table wl]
     set starts [crossings $times $wordline [expr {0.1 * $vdd}] rise]
     set worst 0.0
-    foreach window [read_windows $table $vdd] {
+    foreach window [column0_windows $table $vdd] {
         lassign $window start end
         set onset $start
         foreach crossing $starts {
@@ -277,7 +295,7 @@ proc measure::strobe_differences {table vdd} {
     return $result
 }
 
-# Precharge error of every read: where the column-0 select falls through
+# Precharge error of every read of column 0: where the column-0 select falls through
 # VDD/2, the largest distance of the given bitlines from the clamp level. The
 # clamp level is the CDU input on the side that carries no cell current (dl in
 # a read of 1, dlb in a read of 0), taken at the strobe of the same cycle.
@@ -289,7 +307,7 @@ proc measure::precharge_errors {table vdd lines} {
     set openings [crossings $times $select $half fall]
     set strobes [crossings $times [column $table saei] $half rise]
     set result {}
-    foreach window [read_windows $table $vdd] {
+    foreach window [column0_windows $table $vdd] {
         lassign $window start end expected
         set strobe [strobe_in $strobes $window]
         if {[value_at $times $select $strobe] > $half} {

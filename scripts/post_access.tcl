@@ -1,4 +1,5 @@
-# Access time, bitline swing and precharge error from the access bench's waveforms
+# Reads right, Z - ZB at each strobe, access time, bitline swing and precharge
+# error from the access bench's waveforms
 source [file join [file dirname [info script]] measure.tcl]
 
 if {[catch {
@@ -7,6 +8,18 @@ if {[catch {
     set name [expr {$argc > 0 ? [lindex $argv 0] : "access.txt"}]
     set table [measure::read_table [file join $env(SIGNOFF_DIR) $name]]
     set bitlines {bl bl1 bl2 bl3 blb blb1 blb2 blb3}
+
+    # every read's verdict first, so that a wrong read is printed before the
+    # access measurement stops on it
+    set correct 0
+    foreach read [measure::strobe_differences $table $vdd] {
+        lassign $read start expected bit millivolts
+        puts [format "read at %.2f ns of %d: DOUT %d, Z - ZB %+.2f mV at the strobe%s" \
+            [expr {$start * 1e9}] $expected $bit $millivolts [expr {$bit == $expected ? "" : ", WRONG"}]]
+        incr correct [expr {$bit == $expected}]
+    }
+    puts "reads_correct = $correct"
+
     foreach access [measure::access_times $table $vdd] {
         lassign $access start expected seconds
         puts [format "read at %.2f ns of %d: %.3f ns" [expr {$start * 1e9}] $expected [expr {$seconds * 1e9}]]

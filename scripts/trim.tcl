@@ -25,9 +25,10 @@ namespace eval trim {
     variable range_extreme_ua 8.0
     variable steps_extreme 5
     # input-referred DAC step, which predicts the untrimmed point from the code:
-    # 0.42 uA from the flip points at the found code and at mid-scale, eight
-    # samples with the drawn leaves extracted
-    variable step_ua 0.42
+    # 0.65 uA, the median over the 24 samples of a CI run whose code lay
+    # inside the range and off mid-scale (flip points at the found code and at
+    # mid-scale, drawn leaves extracted)
+    variable step_ua 0.65
     # largest time step of the transient
     variable max_step 100p
     # supply and temperature extremes of the residual, after the nominal point
@@ -156,12 +157,14 @@ xinv y a vddb vss sg13g2_inv_1
 xwire a vss cparasitic c=10f
 .ends
 }]
-    # ngspice's default reltol and the read benches' trapezoidal integration
-    # (doc/ci_time.rst): each found the same codes as the setting before it
-    # in 8 of 8 samples, in less time; TRIM_PRECISE=1 (make trim-precise)
-    # keeps the project's reltol 1e-4, gear and a 25 ps step
+    # ngspice's default reltol, as in the read benches: the same codes as at
+    # 1e-4 in 8 of 8 samples, flip points within 0.5 uA, in half the time
+    # (doc/ci_time.rst); TRIM_PRECISE=1 (make trim-precise) keeps the
+    # project's reltol 1e-4 and a 25 ps step. The read benches' trapezoidal
+    # integration stopped one sample of 40 with "timestep too small" at
+    # 1.32 V and 0 C, so the trim bench keeps gear.
     if {![precise]} {
-        lappend lines ".options reltol=1e-3 method=trap trtol=14"
+        lappend lines ".options reltol=1e-3"
     }
     lappend lines ".[tran]"
     lappend lines ".control" "set num_threads=1"
@@ -301,9 +304,13 @@ proc trim::search_script {supply} {
     lappend lines "end"
     lappend lines "set center_found = \$&flip" "let predicted = flip - (code - 7.5) * $step_ua"
 
-    # untrimmed: code 8 with HALF set is the DAC's mid-scale
+    # untrimmed: code 8 with HALF set is the DAC's mid-scale. From a code at
+    # either end the prediction says nothing, so the wide range at once.
     lappend lines {*}[set_code 8 1]
+    lappend lines "if saturated"
+    lappend lines {*}[bisection untrimmed predicted] "else"
     lappend lines {*}[window untrimmed predicted $range_ua $steps_full]
+    lappend lines "end"
 
     # The fused code at the extremes, near the nominal flip point: a new
     # transient each, from its own operating point. The supply sources are

@@ -8,10 +8,12 @@ source [file join $root scripts measure.tcl]
 set cases [file join $root tests cases]
 set vdd 1.2
 
-# Waveform of a sequence of reads. Each read is {expected access_ns}; the word
-# line rises at 1 ns + 4 ns x index and DOUT ramps over 100 ps to cross VDD/2
-# exactly access_ns after the word line. BL dips by the given mV during read 0.
-proc write_reads {path reads {dip_mv 0}} {
+# Waveform of a sequence of reads, all of column 0 unless others lists the
+# indices of reads of another column. Each read is {expected access_ns}; the
+# word line rises at 1 ns + 4 ns x index and DOUT ramps over 100 ps to cross
+# VDD/2 exactly access_ns after the word line. BL dips by the given mV during
+# read 0.
+proc write_reads {path reads {dip_mv 0} {others {}}} {
     set rows {}
     set dout [expr {[lindex $reads 0 0] ? 0.0 : 1.2}]
     set index 0
@@ -21,21 +23,22 @@ proc write_reads {path reads {dip_mv 0}} {
         set exp [expr {$expected * 1.2}]
         set crossing [expr {$start + 0.05e-9 + $access * 1e-9}]
         set dip [expr {$index == 0 ? $dip_mv * 1e-3 : 0.0}]
-        lappend rows [list [expr {$start - 0.5e-9}] 0.0 1.2 $exp $dout 0.95]
-        lappend rows [list $start 0.0 1.2 $exp $dout 0.95]
-        lappend rows [list [expr {$start + 0.1e-9}] 1.2 1.2 $exp $dout 0.95]
-        lappend rows [list [expr {$start + 0.3e-9}] 1.2 1.2 $exp $dout [expr {0.95 - $dip}]]
+        set c0 [expr {$index in $others ? 0.0 : 1.2}]
+        lappend rows [list [expr {$start - 0.5e-9}] 0.0 1.2 $c0 $exp $dout 0.95]
+        lappend rows [list $start 0.0 1.2 $c0 $exp $dout 0.95]
+        lappend rows [list [expr {$start + 0.1e-9}] 1.2 1.2 $c0 $exp $dout 0.95]
+        lappend rows [list [expr {$start + 0.3e-9}] 1.2 1.2 $c0 $exp $dout [expr {0.95 - $dip}]]
         if {$crossing - 0.05e-9 > $start + 0.1e-9} {
-            lappend rows [list [expr {$crossing - 0.05e-9}] 1.2 1.2 $exp $dout 0.95]
+            lappend rows [list [expr {$crossing - 0.05e-9}] 1.2 1.2 $c0 $exp $dout 0.95]
         }
         set dout [expr {$expected ? 1.2 : 0.0}]
-        lappend rows [list [expr {$crossing + 0.05e-9}] 1.2 1.2 $exp $dout 0.95]
-        lappend rows [list [expr {$start + 2.0e-9}] 1.2 1.2 $exp $dout 0.95]
-        lappend rows [list [expr {$start + 2.1e-9}] 0.0 1.2 $exp $dout 0.95]
+        lappend rows [list [expr {$crossing + 0.05e-9}] 1.2 1.2 $c0 $exp $dout 0.95]
+        lappend rows [list [expr {$start + 2.0e-9}] 1.2 1.2 $c0 $exp $dout 0.95]
+        lappend rows [list [expr {$start + 2.1e-9}] 0.0 1.2 $c0 $exp $dout 0.95]
         incr index
     }
     set channel [open $path w]
-    puts $channel " time wl reading expected dout bl"
+    puts $channel " time wl reading column0 expected dout bl"
     foreach row $rows {
         puts $channel " [join $row { }]"
     }
@@ -115,6 +118,16 @@ test swing-known {bitline swing of a known dip, in mV} -body {
     format %.1f [measure::swing_mv [measure::read_table $path] $vdd {bl}]
 } -result 30.0
 
+test swing-column0-only {a dip during a read of another column does not count} -body {
+    set path [write_reads [makeFile {} reads8.txt] {{1 0.5} {0 0.7}} 30 {0}]
+    format %.1f [measure::swing_mv [measure::read_table $path] $vdd {bl}]
+} -result 0.0
+
+test swing-no-column0-read {a run without a read of column 0 fails} -body {
+    set path [write_reads [makeFile {} reads9.txt] {{1 0.5} {0 0.7}} 30 {0 1}]
+    measure::swing_mv [measure::read_table $path] $vdd {bl}
+} -returnCodes error -match glob -result {*no read of column 0*}
+
 test table-garbled {a number that does not parse fails} -body {
     measure::read_table [file join $cases garbled_table.txt]
 } -returnCodes error -match glob -result {*'oops' is not a number*}
@@ -151,7 +164,7 @@ test held-garbled {a garbled held-cell line fails} -body {
 # word line). The clamp side (dl in a read of 1, dlb in a read of 0) is at
 # 0.93 V until it settles at 0.95 V before the strobe (1.45 ns), and the other
 # side stays at 0.90 V. After the select falls the bitlines move to 0.85 V.
-proc write_precharge {path reads {columns {time wl reading expected sel_n0 saei dl dlb bl blb}}} {
+proc write_precharge {path reads {columns {time wl reading column0 expected sel_n0 saei dl dlb bl blb}}} {
     set rows {}
     set index 0
     foreach read $reads {
@@ -175,7 +188,7 @@ proc write_precharge {path reads {columns {time wl reading expected sel_n0 saei 
                 2.0 1.2 0.0 1.2 $settled {0.85 0.85} \
                 2.1 0.0 0.0 1.2 $settled {0.85 0.85} \
                 2.2 0.0 1.2 0.0 $early {0.95 0.95}] {
-            set values [dict create time [expr {$start + $offset * 1e-9}] wl $wl reading 1.2 expected $exp \
+            set values [dict create time [expr {$start + $offset * 1e-9}] wl $wl reading 1.2 column0 1.2 expected $exp \
                 sel_n0 $sel saei $saei dl [lindex $lines 0] dlb [lindex $lines 1] bl [lindex $data 0] blb [lindex $data 1]]
             lappend rows [lmap column $columns {dict get $values $column}]
         }
@@ -220,8 +233,20 @@ test precharge-per-read {every read gets its own error} -body {
     lmap read [measure::precharge_errors [measure::read_table $path] $vdd {bl blb}] {format %.2f [lindex $read 2]}
 } -result {2.00 5.00}
 
+test precharge-column0-only {a read of another column gets no precharge error} -body {
+    set path [write_precharge [makeFile {} pre10.txt] {{1 2 1} {0 9 -9} {1 3 1}}]
+    set table [measure::read_table $path]
+    dict set table column0 [lmap time [dict get $table time] {expr {$time > 4.5e-9 && $time < 8.5e-9 ? 0.0 : 1.2}}]
+    lmap read [measure::precharge_errors $table $vdd {bl blb}] {format %.2f [lindex $read 2]}
+} -result {2.00 3.00}
+
+test precharge-no-flag {a table without the column-0 flag fails} -body {
+    set path [write_precharge [makeFile {} pre11.txt] {{1 2 1}} {time wl reading expected sel_n0 saei dl dlb bl blb}]
+    measure::worst_precharge_error_mv [measure::read_table $path] $vdd {bl blb}
+} -returnCodes error -match glob -result {*no column 'column0'*}
+
 test precharge-no-select {a table without the select fails} -body {
-    set path [write_precharge [makeFile {} pre7.txt] {{1 2 1}} {time wl reading expected saei dl dlb bl blb}]
+    set path [write_precharge [makeFile {} pre7.txt] {{1 2 1}} {time wl reading column0 expected saei dl dlb bl blb}]
     measure::worst_precharge_error_mv [measure::read_table $path] $vdd {bl blb}
 } -returnCodes error -match glob -result {*no column 'sel_n0'*}
 
