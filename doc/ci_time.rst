@@ -201,3 +201,58 @@ with the same value for every row.
 The last, on commit e153ffc, took 95.2 CPU-minutes and 13.7 minutes, with
 the same values except cell_read_current (12.75 against 12.756 uA), whose
 cell current the model bench now takes once, at 1 ns.
+
+Room for the reads after reads
+------------------------------
+
+The access bench now opens with 20 reads of a checkerboard without writes
+(doc/failures/latch_reset_memory.rst) ahead of its own reads, 29 cycles
+instead of 13. As a deck of its own, that sequence added 21.6 CPU-minutes
+to the CI run on a clean clone of commit a71d301 on this machine, where
+the benches that did not change ran about 1.5 times as long as in the run
+on e153ffc above (checkerboard 38.4 against 24.8, stability 9.4 against
+6.1, model 9.3 against 6.0 CPU-minutes). These changes took the time back:
+
+- Starting guesses for the operating point (benches/op_guesses.spice,
+  made by scripts/gen_guesses.tcl from the op_point deck at tt and at
+  fs_cold, `make guesses`). Without them the op of every whole-circuit deck
+  stepped gmin, about 580 Newton iterations and 20 of the 150 seconds of a
+  20-read deck at tt; a run to 10 ps then took about 690 iterations in all,
+  and with the guesses 120 to 210, and in the CI run on 61cdae9 no access
+  or checkerboard run stepped gmin at any corner. Only
+  the nodes of the top level are guessed: guesses of the bench's drivers
+  from one deck sent another back to gmin stepping. They hold for the read
+  benches' code and for a deck whose inputs rest low at the op, so the
+  latched inputs now take the first cycle's values 0.3 ns after the start;
+  the checkerboard, whose first cycle is a write, then converges directly
+  as well. model_read (code 8), selftrim and the split current bench keep
+  gmin stepping.
+- One deck for the access reads and the reads after reads, which saves an
+  operating point and a start-up cycle a run; the reads of the old access
+  deck that the new sequence already holds are not repeated.
+- The current bench caps its step at 200 ps instead of 20 ps: 94 s against
+  168 s at tt, 512.14 against 511.98 uA.
+- The trim bench bisects the untrimmed point of a sample at code 0 or 15
+  over the wide range at once, and predicts the others with the measured
+  input step of 0.65 uA.
+
+The CI run on a clean clone of commit 61cdae9 took 20.6 minutes on 8 cores
+and 147.9 CPU-minutes here (access 27.9, checkerboard 32.2, trim 50.8,
+stability 8.8, model 8.7 CPU-minutes by the wall times of their run
+folders), against about 143 for the run on e153ffc scaled by 1.5; the
+README's CPU table has every bench.
+
+Tried and not kept, each on this machine with the drawn leaves extracted:
+
+- The trim bench with the read benches' trapezoidal integration and a
+  truncation tolerance of 14: 8 samples at tt found the same codes with
+  flip points up to 1.0 uA apart, in 11 % less time, but in the CI run on
+  a71d301 one sample of 40 stopped with "timestep too small" at 1.32 V and
+  0 C. A 200 ps step on top saved 3 % more and changed one code of eight.
+- A truncation tolerance of 28 in the read benches: 6 % and 1 % less time
+  at ss_cold, 100 C and tt, 0 C, and Z - ZB at the strobe moved by up to
+  4 mV.
+- abstol 1e-10 and vntol 1e-5 in the read benches: the same iterations
+  (7,118 against 7,194).
+- A full set of guesses from the stability bench's own op at fs_cold:
+  every op there still stepped gmin.

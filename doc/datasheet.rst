@@ -134,13 +134,16 @@ four drawn leaves extracted:
 =========== ========== ========== ========== ========== ==========
 Temperature tt         ss_cold    ff_hot     sf_hot     fs_cold
 =========== ========== ========== ========== ========== ==========
-0 C         1.608 ns   1.933 ns   1.479 ns   1.793 ns   1.739 ns
-100 C       1.625 ns   1.937 ns   1.498 ns   1.839 ns   1.760 ns
+0 C         1.613 ns   1.953 ns   1.482 ns   1.857 ns   1.768 ns
+100 C       1.631 ns   1.976 ns   1.499 ns   1.857 ns   1.777 ns
 =========== ========== ========== ========== ========== ==========
 
-The slowest read is a 1 right after a write of 0 to another row of the same
-column at ss_cold and 100 C. It settles 0.01 ns before the word line falls,
-short of the 0.2 ns that the design aims at (Open rows).
+The access bench reads a checkerboard without writes first, values after
+reads of the same value and of the other on all four columns, then reads
+after four reads of the other value and after writes (27 reads). The
+slowest read is a 1 right after four reads of 0 at ss_cold and 100 C. It
+settles 0.03 ns before the word line falls, short of the 0.2 ns that the
+design aims at (Open rows).
 
 Results
 -------
@@ -148,29 +151,33 @@ Results
 Three sets of figures are given:
 
 - Extracted: `signoff run signoff/tinyreadpath.toml` in the CI run on a
-  clean clone of commit cbc155f, with the four drawn leaves simulated as
+  clean clone of commit 61cdae9, with the four drawn leaves simulated as
   their capacitance-only extraction and the rest as schematics. These are
-  the figures that sign-off judges. The final CI run, on commit e153ffc,
-  gave the same values except the cell read current at sf_hot, 12.75 uA.
+  the figures that sign-off judges.
 - Schematic: `signoff sim signoff/tinyreadpath.toml access checkerboard
-  current stability startup rin selftrim model --schematic` on commit
-  b4a6301, whose circuits and decks are those of cbc155f. The trim bench was
-  not run on the schematic.
+  current selftrim model --schematic` on the working tree over commit
+  61cdae9, whose circuits and decks are those of that commit; Rin, phase
+  margins and start-up from `signoff sim ... stability startup rin
+  --schematic` on commit b4a6301, before the latch change, which left
+  these three unchanged on the extracted leaves. The trim bench was not
+  run on the schematic.
 - Model: the column model with the parameters that the model bench took
   from its block runs at each corner, in the same CI run.
 
-The read benches hold the fuses at the matched part's code 5, except the
+The read benches hold the fuses at the matched part's code 4, except the
 model bench's read, which keeps mid-scale 8 as the model does.
 
 ============================ ========= ========= ========= ========= ========= ============
 Row                          tt        ss_cold   ff_hot    sf_hot    fs_cold   Limit
 ============================ ========= ========= ========= ========= ========= ============
-Access (ns), E               1.625     1.937     1.498     1.839     1.760     at most 2.5
-Access (ns), S               1.496     1.784     1.400     1.645     1.578
-Bitline swing, E             57.1      50.6      65.7      50.3      59.3      50 (stretch)
-Bitline swing, S             57.0      49.7      71.4      49.4      60.1
-Precharge err., E            35.1      36.3      36.2      31.2      40.5      at most 5
-Precharge err., S            28.7      30.2      27.9      24.8      35.2
+Access (ns), E               1.631     1.976     1.499     1.857     1.777     at most 2.5
+Access (ns), S               1.490     1.749     1.404     1.637     1.596
+Reads right, E               27        27        27        27        27        27 (own)
+Reads right, S               27        27        27        27        27
+Bitline swing, E             57.6      49.5      66.2      49.2      58.1      50 (stretch)
+Bitline swing, S             58.1      49.7      71.5      49.4      60.1
+Precharge err., E            35.4      35.6      35.9      30.9      40.4      at most 5
+Precharge err., S            28.6      29.5      27.8      24.8      35.1
 Rin (ohm), E                 440       434       542       578       413       at most 1000
 Rin (ohm), S                 390       385       493       516       367
 PM RGC (deg), E              73.9      76.5      72.2      75.0      73.9      50 to 180
@@ -181,21 +188,21 @@ Start-up, 1 us ramp (ns), E  46.5      50.5      55.2      62.2      39.5      a
 Start-up, 1 us ramp (ns), S  38.2      42.5      46.2      53.2      32.5
 Checkerboard, E              80        80        80        80        80        at least 80
 Checkerboard, S              80        80        80        80        80
-Model error (%), E           1.39      0.67      2.76      1.89      2.09      at most 10
-Model error (%), S           2.86      2.92      4.94      5.14      1.55
+Model error (%), E           2.46      1.12      3.19      2.41      4.63      at most 10
+Model error (%), S           2.82      3.61      5.44      5.11      1.90
 ============================ ========= ========= ========= ========= ========= ============
 
-E is extracted and S schematic. Access, bitline swing and precharge error
-are the worse of 0 and 100 C (mV for both); the access table above has
-both temperatures. The model error compares the model's read with the
-transistor read of the model bench, whose access times are these (worst
-of a read of 1 after a 0 and a read of 0 after a 1, code 8):
+E is extracted and S schematic. Access, reads right, bitline swing and
+precharge error are the worse of 0 and 100 C (mV for both), the last two
+over the reads of column 0; the access table above has both temperatures. The model error compares the model's read with the
+transistor read of the model bench, whose access times are these (the
+slower of a read of 1 after a 0 and a read of 0 after a 1, code 8):
 
 ================ ========= ========= ========= ========= =========
 Read             tt        ss_cold   ff_hot    sf_hot    fs_cold
 ================ ========= ========= ========= ========= =========
-Model            1.577 ns  1.846 ns  1.456 ns  1.775 ns  1.674 ns
-Transistors, E   1.599 ns  1.833 ns  1.497 ns  1.803 ns  1.710 ns
+Model            1.576 ns  1.867 ns  1.450 ns  1.784 ns  1.664 ns
+Transistors, E   1.612 ns  1.869 ns  1.498 ns  1.828 ns  1.745 ns
 ================ ========= ========= ========= ========= =========
 
 At the typical corner alone:
@@ -203,15 +210,15 @@ At the typical corner alone:
 =================================== ============== ============== ==============
 Row                                 Extracted      Schematic      Limit
 =================================== ============== ============== ==============
-Supply current, reads at 250 MHz    510.8 uA       478.4 uA       at most 400 uA
+Supply current, reads at 250 MHz    512.1 uA       478.6 uA       at most 400 uA
 Function at tt (checkerboard)       80 bits        80 bits        at least 80
-Self-trim: DONE, code               1, 5           1, 7           1, within 4-6
+Self-trim: DONE, code               1, 5           1, 8           1, within 3-5
 Self-trim: TRIM changes, CLK high   0              0              0
-Cell read current at sf_hot         12.76 uA       12.75 uA       at least 12 uA
-Offset before trim, 40 samples      -10.15 to      not run        reported
-                                    15.40 uA
-Offset after trim, 40 samples       11.375 uA      not run        at most 1.5 uA
-                                    worst, 20
+Cell read current at sf_hot         12.75 uA       12.75 uA       at least 12 uA
+Offset before trim, 40 samples      -9.62 to       not run        reported
+                                    15.12 uA
+Offset after trim, 40 samples       10.875 uA      not run        at most 1.5 uA
+                                    worst, 19
                                     above 1.5
 =================================== ============== ============== ==============
 
@@ -245,9 +252,10 @@ flip point, within half a step. TRIM and HALF change only at the falling
 edge of CLK, while ZRST holds Z (doc/trim_ctrl.rst).
 
 One DAC step is 0.147 uA at Z at tt, about 0.34 uA referred to the CDU
-input, and the code range covers about -3.3 to +1.5 uA of input offset
-around the systematic offset (model records, doc/model.rst). The matched
-part ends at code 5.
+input, and the code range covers about -3.25 to +1.45 uA of input offset
+around the systematic offset (model records, doc/model.rst). The trim
+bench, which counts the charge at the strobe, sees about 0.65 uA a step at
+the input. The matched part ends at code 4.
 
 Tester procedure
 ----------------
@@ -324,16 +332,17 @@ Open rows
 ---------
 
 Each is listed in signoff/pending with its reason; figures from the CI
-run on commit cbc155f, extracted leaves.
+run on commit 61cdae9, extracted leaves.
 
-- Residual offset after trim: 11.375 uA worst of 40 samples against
-  1.5 uA, 20 samples above 1.5 uA. The untrimmed spread (sigma 5.1 uA) is
-  wider than the DAC's range, 10 samples end at code 0 or 15, and inside
-  the range a decision at 1.08 V and 0 C depends on the ones before it by
-  up to 1 uA (doc/failures/trim_residual.rst and the notes it names).
-- Supply current: 510.8 uA at tt against 400 uA, after three recorded
+- Residual offset after trim: 10.875 uA worst of 40 samples against
+  1.5 uA, 19 samples above 1.5 uA. The untrimmed spread (sigma 5.0 uA) is
+  wider than the DAC's range, 11 samples end at code 0 or 15, and inside
+  the range the flip point moves by up to 2.1 uA at the supply and
+  temperature extremes (doc/failures/trim_residual.rst and the notes it
+  names).
+- Supply current: 512.1 uA at tt against 400 uA, after three recorded
   attempts (doc/failures/supply_current.rst).
-- Precharge error (own row): 24.9 to 40.5 mV against 5 mV; the lines with
+- Precharge error (own row): 25.2 to 40.4 mV against 5 mV; the lines with
   a cell current droop between the word-line rise and the mux opening
   (doc/failures/precharge_error_word_line.rst).
 - Saturation margin (own rows): signoff gives no figure for the extracted
@@ -341,8 +350,8 @@ run on commit cbc155f, extracted leaves.
   limitation); `make headroom` on the schematic stands in and gave
   -22.8 mV at ff_hot, 9.7 at sf_hot and 15.2 at ss_cold against 50 mV
   (doc/failures/mirror_headroom.rst).
-- Read margin: at ss_cold and 100 C the slowest read settles 0.01 ns
-  before the word line falls, short of the 0.2 ns aim
-  (doc/charge_budget.rst).
+- Read margin: at ss_cold and 100 C the slowest read settles 0.03 ns
+  before the word line falls, short of the 0.2 ns aim, and the weakest
+  read of 1 reaches the strobe with +5.9 mV (doc/charge_budget.rst).
 - Stretch rows, which gate nothing: access under 1.5 ns is met only at
-  ff_hot, 0 C and 100 C; the bitline swing is 43.7 to 65.7 mV against 50 mV.
+  ff_hot, 0 C and 100 C; the bitline swing is 42.6 to 66.2 mV against 50 mV.

@@ -81,30 +81,29 @@ capacitance-only extraction and the rest is schematic:
   so it is left out.
 
 Parameters from the model bench at each corner in the CI run on a clean
-clone of commit cbc155f (`signoff run signoff/tinyreadpath.toml`), drawn
-leaves extracted; `signoff sim` of the model bench on commit 738aee7 gave
-the same values:
+clone of commit 61cdae9 (`signoff run signoff/tinyreadpath.toml`), drawn
+leaves extracted:
 
 ================ ========= ========= ========= ========= =========
 Parameter        tt        ss_cold   ff_hot    sf_hot    fs_cold
 ================ ========= ========= ========= ========= =========
-READ_CURRENT     21.76 uA  14.01 uA  25.84 uA  12.76 uA  20.45 uA
+READ_CURRENT     21.76 uA  14.01 uA  25.81 uA  12.75 uA  20.46 uA
 GAIN             0.438     0.433     0.448     0.452     0.434
-INPUT_DELAY      0.225 ns  0         0.200 ns  0.075 ns  0.100 ns
-INPUT_TAU        0.25 ns   0.025 ns  0.20 ns   0.60 ns   0.30 ns
-MIRROR_TAU       0.35 ns   0.60 ns   0.45 ns   0.35 ns   0.35 ns
-Z_CAPACITANCE    110 fF    120 fF    101 fF    107 fF    109 fF
-Z_REFERENCE      0.661 V   0.654 V   0.707 V   0.579 V   0.618 V
-Z_OFFSET         0.399 uA  0.187 uA  0.365 uA  0.134 uA  0.299 uA
+INPUT_DELAY      0.225 ns  0.225 ns  0.200 ns  0.175 ns  0.225 ns
+INPUT_TAU        0.25 ns   0.30 ns   0.20 ns   0.25 ns   0.25 ns
+MIRROR_TAU       0.35 ns   0.35 ns   0.45 ns   0.50 ns   0.35 ns
+Z_CAPACITANCE    110 fF    122 fF    100 fF    106 fF    110 fF
+Z_REFERENCE      0.658 V   0.652 V   0.705 V   0.577 V   0.613 V
+Z_OFFSET         0.409 uA  0.287 uA  0.335 uA  0.148 uA  0.351 uA
 DAC_STEP         0.147 uA  0.128 uA  0.166 uA  0.147 uA  0.140 uA
 HALF_STEP        0.074 uA  0.065 uA  0.083 uA  0.074 uA  0.071 uA
-LATCH_OFFSET     0.08 mV   0.08 mV   0.08 mV   0.08 mV   0.08 mV
-LATCH_RISE       0.266 ns  0.409 ns  0.170 ns  0.371 ns  0.338 ns
-LATCH_FALL       0.286 ns  0.450 ns  0.176 ns  0.405 ns  0.354 ns
-LATCH_TAU        39 ps     51 ps     22 ps     50 ps     47 ps
+LATCH_OFFSET     0.08 mV   -0.08 mV  -0.70 mV  -0.23 mV  0.08 mV
+LATCH_RISE       0.276 ns  0.532 ns  0.177 ns  0.391 ns  0.382 ns
+LATCH_FALL       0.299 ns  0.524 ns  0.177 ns  0.420 ns  0.389 ns
+LATCH_TAU        48 ps     148 ps    26 ps     64 ps     84 ps
 SELECT_ON        0.274 ns  0.429 ns  0.197 ns  0.345 ns  0.346 ns
-STROBE_ON        0.178 ns  0.286 ns  0.137 ns  0.234 ns  0.225 ns
-Fit of Z - ZB    1.8 mV    2.4 mV    1.8 mV    0.9 mV    2.9 mV
+STROBE_ON        0.180 ns  0.288 ns  0.138 ns  0.236 ns  0.227 ns
+Fit of Z - ZB    1.6 mV    0.7 mV    1.8 mV    0.8 mV    1.3 mV
 ================ ========= ========= ========= ========= =========
 
 The last row is the RMS error of the CDU fit over the window from the Z
@@ -112,50 +111,54 @@ release to the strobe, where Z - ZB grows to about 90 mV. The three CDU time
 constants trade against each other in that window, so the fitted values
 move from corner to corner more than the circuit does. They describe the
 read's response up to the strobe, not the poles of the CDU. The latch offset
-is the first bisection step above zero at every corner; the drawn latch is
-matched to within that resolution.
+is within one bisection step (0.16 mV) of zero at tt, ss_cold and fs_cold.
+Each latch trial follows a decision of the other sign, and the latch keeps
+nothing of it since its reset devices were widened
+(doc/failures/latch_reset_memory.rst); before, that memory helped every
+trial, and LATCH_TAU at ss_cold was 51 ps instead of 148 ps.
 
 Agreement with the transistors
 ------------------------------
 
-Same CI run, access times from the word line's rise to DOUT, the worse of
-the read of 1 after a 0 and the read of 0 after a 1:
+Same CI run, access times from the word line's rise to DOUT of the read
+(a read of 1 after a 0 or a read of 0 after a 1) whose error is the larger:
 
 ========= ================= ================= ======
 Corner    Model             Transistors       Error
 ========= ================= ================= ======
-tt        1.5765 ns         1.5986 ns         1.38 %
-ss_cold   1.8457 ns         1.8334 ns         0.67 %
-ff_hot    1.4555 ns         1.4967 ns         2.76 %
-sf_hot    1.7751 ns         1.8031 ns         1.89 %
-fs_cold   1.6743 ns         1.7101 ns         2.09 %
+tt        1.5366 ns         1.5754 ns         2.46 %
+ss_cold   1.8057 ns         1.8262 ns         1.12 %
+ff_hot    1.4503 ns         1.4980 ns         3.19 %
+sf_hot    1.7842 ns         1.8283 ns         2.41 %
+fs_cold   1.6644 ns         1.7452 ns         4.63 %
 ========= ================= ================= ======
 
-The error column is the larger error of the two reads at each corner, and
-the specification allows 10 %. The model is slightly fast at most corners;
+The specification allows 10 %. The model is slightly fast at every corner;
 the transistor read runs with trapezoidal integration since commit
 b4a6301, which moved it by up to 0.03 ns against the gear runs on
-738aee7. The five runs took 5.0 CPU-minutes in CI, about a minute each,
-most of it in the transistor read. With the leaves as schematics
-(`--schematic`, commit b4a6301) the errors were 1.6 to 5.1 %.
+738aee7. The five runs took 8.7 CPU-minutes in that CI run, most of it in
+the transistor read. With the leaves as schematics (`--schematic`, commit
+b4a6301, before the latch change) the errors were 1.6 to 5.1 %.
 
 Records
 -------
 
 `make model-records` runs the model bench at tt and then two records on its
-parameters (scripts/model_records.tcl). Results from the model bench run at
-tt on commit 738aee7:
+parameters (scripts/model_records.tcl). Results from `make model-records`
+on the working tree over commit 61cdae9, whose circuits and decks are
+those of that commit:
 
 - Trim code against the part's offset (benches/model/trim_record.sv, the
   column model with trim_ctrl's RTL, offsets from -4 to +4 uA referred to
   the CDU input in 0.05 uA steps). The code falls by one every 0.34 uA
   (DAC_STEP over GAIN), in steps of six or seven points, from 15 below
-  -3.25 uA to 0 from +1.5 uA. The range is off centre by the systematic
+  -3.25 uA to 0 from +1.45 uA. The range is off centre by the systematic
   offset (Z_OFFSET over GAIN, 0.9 uA) that the trim removes, and a part
-  without mismatch ends at code 5, as the trim bench's matched part does.
+  without mismatch ends at code 5, one step from the trim bench's matched
+  part (4).
 - Access time against the cell's read current (benches/model/access_record.sv,
-  2 to 30 uA at code 8). Reads of 1 take 1.589 ns at 4 uA and 1.532 ns at
-  30 uA, reads of 0 1.736 ns at 4 uA and 1.562 ns at 30 uA. At 2 uA the read
+  2 to 30 uA at code 8). Reads of 1 take 1.594 ns at 4 uA and 1.523 ns at
+  30 uA, reads of 0 1.784 ns at 4 uA and 1.558 ns at 30 uA. At 2 uA the read
   of 0 fails: the untrimmed systematic offset at code 8 outweighs the cell.
 
 What the model leaves out
@@ -164,6 +167,8 @@ What the model leaves out
 The model has no mismatch other than the offset it is given, no
 common-mode behaviour of Z (the latch deck runs at Z's common mode at the
 strobe instead), no limit on the swing of Z, and no kickback of the latch
-into Z. Its CDU takes the dummy pair's two currents as equal. Writes are
+into Z, and a read does not depend on the one before it (about 1.5 mV at
+ss_cold and 100 C on the transistors). Its CDU takes the dummy pair's two
+currents as equal. Writes are
 logic only. These parts are judged on the transistors by the access,
 checkerboard and trim benches.

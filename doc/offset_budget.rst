@@ -34,7 +34,9 @@ linearly. The worst of 40 samples sits at about 2.2 sigma.
        correction, which grows with the sample's offset
    * - Z memory
      - 0.5
-     - Z - ZB keeps about 3.7 mV of the previous decision (latch_memory.rst)
+     - A read moves with the value read before it by about 1.5 mV at
+       ss_cold and 100 C and 3.5 mV at tt and 100 C, access bench
+       (latch_reset_memory.rst)
    * - Dummy pair
      - 0.18
      - 2.2 sigma of the stack difference, 0.08 uA sigma

@@ -229,7 +229,7 @@ later at ss_cold and 100 C, until a buffer took them off CLK.
 
 The whole-circuit benches of scripts/gen_benches.tcl hold RST_N low for
 the first nanosecond, so the operating point starts trim_ctrl idle before
-the first read at 4 ns. They drive TM low and FUSE_IN with code 5, where
+the first read at 4 ns. They drive TM low and FUSE_IN with code 4, where
 the trim bench's search ends for the matched part. The model bench's read
 keeps code 8, as the model's own reads do.
 
@@ -238,14 +238,14 @@ gave 510.9 uA in all against 503.6 uA before trim_ctrl was wired in.
 Ungated, with its clock buffer, it drew 58.0 uA.
 
 The selftrim bench (benches/selftrim.sp) runs the search on the whole top
-level at tt. RST_N is pulsed at the start, TM is high, FUSE_IN holds 10
-(every bit unlike the expected 5), and five test reads use the read
+level at tt. RST_N is pulsed at the start, TM is high, FUSE_IN holds 11
+(every bit unlike the matched part's 4), and five test reads use the read
 benches' strobe timing. scripts/post_selftrim.tcl prints DONE and the code
 on FUSE at the end, failing on a pin between 30 and 70 % of VDD, and counts
 the crossings of TRIM and HALF while CLK is high. The run gave the
 decisions below, then ``done = 1``, ``code = 5`` and
-``trim_changes_while_high = 0``, the same code as the trim bench's matched
-part.
+``trim_changes_while_high = 0``, one step from the trim bench's matched
+part, whose search on the sense core alone ends at 4.
 
 .. list-table::
    :header-rows: 1
@@ -255,7 +255,7 @@ part.
      - HALF
      - DOUT
    * - 6.14 ns
-     - 10
+     - 11
      - 0
      - high
    * - 10.14 ns
@@ -277,5 +277,6 @@ part.
 
 These figures come from ``signoff sim signoff/tinyreadpath.toml`` with the
 four drawn leaves extracted (capacitance only): the ungated figures on the
-working tree over commit d1e2440, the search above and the gated current
-at tt with the trim_ctrl of commit 7d9444b.
+working tree over commit d1e2440 and the gated current at tt with the
+trim_ctrl of commit 7d9444b; the search above is from the CI run on a
+clean clone of commit 61cdae9.

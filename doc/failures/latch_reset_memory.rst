@@ -1,8 +1,8 @@
 Reads after a read of the same value
 ====================================
 
-With a checkerboard in the array and no write between reads (the
-read_history bench), a read of 1 right after a read of 1 reached the
+With a checkerboard in the array and no write between reads (the sequence
+that now opens the access bench), a read of 1 right after a read of 1 reached the
 strobe with much less Z - ZB than a read of 1 after a 0. At ss, 1.08 V and
 100 C, with the drawn leaves extracted and the fuses at code 5:
 
@@ -66,12 +66,12 @@ Not kept:
   no longer depended on the last read (0.07 mV against 0.6 mV), but Z - ZB
   at the strobe did as before.
 
-Runs: the read_history deck at ss_cold and 100 C with the read benches'
+Runs: that sequence, in a deck of its own at first, at ss_cold and 100 C with the read benches'
 settings, and once with gear, reltol 1e-4 and a 20 ps step, on the working
 tree over commit 80900c1 before the change; its first eight reads with
 probes on the latch and CDU nodes, with each variant above edited into
 the extracted netlist, at 100 C and for three of them at 0 C; after the
-change, read_history at every corner at 0 and 100 C, `signoff run
+change, the same deck at every corner at 0 and 100 C, `signoff run
 signoff/sense_amp.toml`, the trim bench's matched part (`--samples 0`,
 also with TRIM_PRECISE=1), and the model bench at every corner; all with
 the drawn leaves extracted.
