@@ -237,10 +237,14 @@ on e153ffc above (checkerboard 38.4 against 24.8, stability 9.4 against
   input step of 0.65 uA.
 
 The CI run on a clean clone of commit 61cdae9 took 20.6 minutes on 8 cores
-and 147.9 CPU-minutes here (access 27.9, checkerboard 32.2, trim 50.8,
-stability 8.8, model 8.7 CPU-minutes by the wall times of their run
-folders), against about 143 for the run on e153ffc scaled by 1.5; the
-README's CPU table has every bench.
+and 147.9 CPU-minutes here (access 27.9, checkerboard 32.2, trim 50.8
+CPU-minutes by the wall times of their run folders), and the final one, on
+47c952b, 18.7 minutes and 133.1 CPU-minutes (access 28.2, checkerboard
+28.3, trim 42.4) with the same value for every row. The benches that the
+runs share with the run on e153ffc took 1.43 and 1.35 times as long there
+as on e153ffc; scaled by that, the two runs are about 103 and 99
+CPU-minutes against the plan's 100, at the limit. The README's CPU table
+has every bench of the final run.
 
 Tried and not kept, each on this machine with the drawn leaves extracted:
 

@@ -71,6 +71,9 @@ only) and the rest as schematics:
 | saturation_margin (own) | at least 50 mV | no figure on the extracted cells; -22.8 mV at ff_hot from make headroom on the schematic | open |
 | access_time_stretch, bitline_swing (stretch) | 1.5 ns, 50 mV | 1.976 ns, 66.2 mV | missed, gate nothing |
 
+The final CI run, on a clean clone of commit 47c952b, gave the same value
+for every row.
+
 
 The drawn leaves pass DRC and LVS in signoff/sense_amp.toml (SIGNOFF PASS),
 and all four planted faults are caught. signoff/pending lists every open
@@ -145,28 +148,32 @@ Layout of the repository
 CPU time
 --------
 
-The CI run on a clean clone of commit 61cdae9 took 20.6 minutes on 8
-cores and 147.9 CPU-minutes (user and system time of the whole `.ci/run`)
-on this machine, where the benches that it shares with the run on commit
-e153ffc (95.2 CPU-minutes, 13.7 minutes) ran about 1.5 times as long;
-scaled by that, about 97 CPU-minutes against the plan's 100
+The final CI run, on a clean clone of commit 47c952b, took 18.7 minutes on
+8 cores and 133.1 CPU-minutes (user and system time of the whole
+`.ci/run`) on this machine, with the same value for every row as the run
+on 61cdae9 (20.6 minutes, 147.9 CPU-minutes). The benches whose decks it
+shares with the run on commit e153ffc (stability, startup, rin, headroom,
+model, logic, flow, selftrim) took 27.1 CPU-minutes against 20.1 there, so
+this machine is about 1.35 times slower (1.43 in the run on 61cdae9).
+Scaled by that, the run is about 99 CPU-minutes (103 for 61cdae9) against
+the plan's 100: at the limit, within the run-to-run spread
 (doc/ci_time.rst). Each run is one ngspice thread; its time below is the
 wall time of its run folder, with eight runs at once.
 
 | Bench | Runs | Plan (CPU-minutes) | Measured (CPU-minutes) | Longest run (minutes) |
 |---|---|---|---|---|
-| trim | 40 | 30 | 50.8 | 1.9 |
-| checkerboard | 5 | 15 | 32.2 | 6.7 |
-| access (with the reads after reads) | 10 | 10 | 27.9 | 3.0 |
-| stability | 5 | 10.5 with the three below | 8.8 | 4.7 (fs_cold) |
-| startup | 5 | | 4.6 | 1.0 |
-| rin | 5 | | 1.6 | 0.9 |
-| current | 1 | | 2.0 | 2.0 |
-| headroom (signoff run, no figure on the extracted cells) | 9 | | 1.5 | 0.4 |
-| model | 5 | 7.5 | 8.7 | 2.0 |
+| trim | 40 | 30 | 42.4 | 1.3 |
+| checkerboard | 5 | 15 | 28.3 | 5.9 |
+| access (with the reads after reads) | 10 | 10 | 28.2 | 3.0 |
+| stability | 5 | 10.5 with the three below | 9.0 | 4.6 (fs_cold) |
+| startup | 5 | | 4.8 | 1.0 |
+| rin | 5 | | 1.7 | 1.0 |
+| current | 1 | | 1.5 | 1.5 |
+| headroom (signoff run, no figure on the extracted cells) | 9 | | 1.4 | 0.4 |
+| model | 5 | 7.5 | 7.2 | 1.5 |
 | selftrim | 1 | | 0.9 | 0.9 |
-| logic, flow | 2 | 4 | 0.5, 2.1 | 2.1 |
-| faults bitcell_access_length, cdu_booster_cap, trim_half_adds | 7 | 12 | about 4 (84, 76 and 26 s of wall time, builds included) | |
+| logic, flow | 2 | 4 | 0.4, 1.7 | 1.7 |
+| faults bitcell_access_length, cdu_booster_cap, trim_half_adds | 7 | 12 | about 4 (79, 70 and 23 s of wall time, builds included) | |
 | sense_amp: DRC, LVS, extraction, rin_cdu, its fault | | 4 | about 1 | |
 | make all, Tcl tests, make headroom on the schematic | | | about 3 | |
 
@@ -206,6 +213,9 @@ are from the CI run on 61cdae9 unless another run is given.
   part's fused code 4 (doc/charge_budget.rst). A read still moves by about
   1.5 mV there with the value read before it (3.5 mV at tt and 100 C),
   which has not been traced (doc/failures/latch_reset_memory.rst).
+- The CI time is at the plan's 100 CPU-minutes once scaled to the machine
+  of the earlier runs (about 99 and 103 in the last two runs), with the
+  reads after reads in the access bench (doc/ci_time.rst).
 - The drawn cdu is large (56,500 um2) and every finger is its own extracted
   device, which more than doubles the time of every bench that holds it.
 - The setup and hold times of colctl's inputs are characterised on the
